@@ -1,0 +1,47 @@
+* nashrx fullscale deck: code-7 output for the full-scale field, one pd release time (t_rel)
+* The full-scale field (1.25 mT, chopped with the bench's own clock advanced by t_lead), plate
+* offset +800 uV; the output is averaged over the last 4 us of 52 us (about 40 us after the
+* release, where the AAF is within 0.1%). The PGA output and the demodulator's ph are written for
+* the lead sweep of benches/fullscale.py. The run stops with an error when hold was not at its
+* rail before the release or rdy did not rise.
+.include cells/nashrx.sp
+.include benches/plate.sp
+.include benches/bondwires.sp
+.include benches/harness.sp
+
+.param code=7
+.param t_rel=2u
+vdd bvdd 0 {vdd}
+vddl bvddl 0 {vddl}
+* carries t_lead into the control block, for the lead sweep
+vtlead tlead_ns 0 {t_lead*1e9}
+xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd={t_rel} code={code}
+* xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
+* time points; the analog circuit keeps the default truncation tolerance of 7
+.option method=gear reltol=1e-4 xtrtol=7
+.save v(tlead_ns) v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.hold) v(xh.xchip.ph)
++ v(xh.xchip.pga_p) v(xh.xchip.pga_n)
+
+.control
+tran 1n 52u 0 2n
+meas tran hold_pre find v(xh.xchip.hold) at=1.9u
+meas tran vdd_pre find v(bvdd) at=1.9u
+if hold_pre < 0.95*vdd_pre
+  echo "Error: before release hold was not at vdd"
+  quit 1
+end
+meas tran trdy when v(rdy)=0.5 rise=1
+meas tran tl find v(tlead_ns) at=1u
+let vd = v(outp)-v(outn)
+meas tran fs avg vd from=48u to=52u
+let fs_v = fs
+let trdy_us = trdy*1e6
+echo "fs_v = $&fs_v"
+echo "trdy_us = $&trdy_us"
+echo "t_lead_ns = $&tl"
+* PGA output and ph, for the lead sweep
+let vpga = v(xh.xchip.pga_p)-v(xh.xchip.pga_n)
+let phv = v(xh.xchip.ph)
+wrdata lead_wave.txt vpga phv
+.endc
+.end

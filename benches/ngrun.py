@@ -1,0 +1,66 @@
+"""One ngspice run of a channel deck inside a command bench of signoff.
+
+The sequencer's co-simulation (d_cosim in Icarus) serves one analysis per ngspice process, so a
+bench that needs two transients (both plate-offset signs, two release phases) runs its deck twice.
+run() builds each deck from signoff's corner header and cell netlist ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST) and the bench deck with its .param lines set, runs ngspice in $SIGNOFF_DIR,
+and returns the figures it printed ("name = number"). It stops the bench (non-zero exit) on an
+ngspice error, a failed measure, a missing figure, or an operating point that ngspice could find
+only by its transient fallback (design review D9).
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def fail(msg):
+    sys.exit(f"{os.path.basename(sys.argv[0])}: {msg}")
+
+
+def run(deck, tag, params, want):
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.environ["SIGNOFF_HEADER"]) as f:
+        header = f.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        cells = f.read()
+    with open(os.path.join(ROOT, deck)) as f:
+        lines = f.read().splitlines()
+    title, body = lines[0], lines[1:]
+    for name, value in params.items():
+        pat = re.compile(rf"^\.param\s+{name}\s*=")
+        hits = [i for i, line in enumerate(body) if pat.match(line)]
+        if len(hits) != 1:
+            fail(f"{deck} has no single .param {name}")
+        body[hits[0]] = f".param {name}={value}"
+    text = "\n".join([title, header, cells] + body) + "\n"
+    text = text.replace("$ROOT", ROOT)
+    path = os.path.join(folder, f"{tag}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, f"{tag}.log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    with open(log) as f:
+        text = f.read()
+    if proc.returncode != 0:
+        fail(f"ngspice exit {proc.returncode} in {log}")
+    for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted"):
+        if bad in text:
+            fail(f"'{bad}' in {log}")
+    figures = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                fail(f"unparsed figure line in {log}: {line}")
+    missing = [w for w in want if w not in figures]
+    if missing:
+        fail(f"{log} printed no {', '.join(missing)}")
+    return figures

@@ -1,0 +1,53 @@
+# nashrx
+
+nashrx is the low-voltage receiver channel of a Hall-coupled isolated amplifier: a hard macro on
+IHP SG13G2 (3.3 V sg13_hv MOS, rppd resistors, cap_cmim capacitors, and a 1.2 V sequencer for
+sg13g2_stdcell). The field on a Hall plate is chopped at 2 MHz on the far side of the isolation
+barrier; at full scale the plate gives 80 uV on top of a plate offset ten times larger. The
+channel amplifies the chopped plate voltage, high-passes it so that the plate's and the
+preamplifier's offset and 1/f noise stay at DC, demodulates it with the same 2 MHz clock and
+filters it to +-1 V differential, with under 0.5% of full scale of residual offset, and wakes
+from power-down in a fixed time.
+
+```
+ plate (bench)       hall_bias: 2 mA, sense CM 1.0 V, constant-gm bias for preamp and PGA
+ hp_ip hp_in  hp_sp hp_sn
+   |     |      |     |
+ [hall_bias]  [preamp]--[hpf]--[pga st1 -ac- st2]--[demod]--[aaf]--> outp outn
+  2 mA        40 dB     500 kHz  21..43.2 dB          ph     40 kHz   +-1 V at code 7
+                                  g[2:0]        hold, watch  short
+ clk 2 MHz, pd, code[2:0] (1.2 V) -> [nashrx_seq] -> level shifters -> ph ck en hold short g
+                                          `-> rdy (1.2 V)
+```
+
+The blocks are hand-written SPICE subcircuits in `cells/` (one a file; the reason for each size
+stands beside the device), wired with the sequencer in `cells/nashrx.sp`. The sequencer is
+`rtl/nashrx_seq.sv`, simulated inside the decks by ngspice's d_cosim with Icarus. The plate,
+bond wires and chip harness of the benches are `benches/plate.sp`, `benches/bondwires.sp` and
+`benches/harness.sp`. `docs/review.md` is the project's review table (each design-review
+finding with the run that shows it), `docs/failures.md` the design failures met.
+
+## Results
+
+First cut, schematic (no block is drawn yet). Each figure names the run that made it; what is
+not met yet stands in `signoff/pending` with its reason and figure.
+
+RESULTS_TABLE
+
+## Set up and test
+
+On a fresh machine of this kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45,
+Icarus Verilog and `signoff` installed):
+
+    bash .ci/run          # installs what the tests use, then runs: make test
+
+`make test` is the sign-off run, `signoff run signoff/nashrx.toml`. The project needs
+`signoff`, the machine's sign-off command: its last line decides, and only `SIGNOFF PASS` is
+signed off (`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`).
+
+The designer's targets:
+
+    make typ CODE=7       # the whole channel at typical: full-scale output at CODE
+    make corners CODE=7   # full scale at the five corners, then the 30-sample mismatch run of offset
+    make wake             # power-down release to a settled output, at every corner
+    make test             # the sign-off run that CI makes

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while designing nashrx: what was seen, why, and what changed. Newest last.
+
+## Sequencer and top level
+- **Symptom:** in d_cosim, en rose on the first clock edge after the pd release instead of the
+  second, and rdy came one cycle early. **Cause:** the adc_bridge between the analog clock and
+  Icarus had an unknown band between in_low and in_high; a 1 ns clock edge went 0, x, 1, and
+  Verilog takes both 0-to-x and x-to-1 as rising edges, so every flip-flop clocked twice.
+  **Fix:** one threshold (in_low = in_high = vddl/2) on the input bridges.
+
+## Preamplifier and bias
+- **Symptom:** preamp gain 30 dB. **Cause:** the PMOS pair at L = 0.4 um had a gds of 57 uS.
+  **Fix:** L raised to 0.8 um.
+- **Symptom:** output CM fell to 0.6 V and the cross-coupled pair cut off. **Cause:** the CM was
+  the small difference of two mirrored currents (tail less an NMOS-mirrored bleeder current).
+  **Fix:** bleeder gates tied to the output CM through two rppd: the bleeders are current sources
+  in DM and diodes in CM, so the output CM is their Vgs, with no CMFB loop.
+- **Symptom:** a cross-coupled pair with a tail current source had no headroom at slow_cold
+  (output CM less Vgs about 0.15-0.3 V). **Cause:** the output CM is one NMOS Vgs. **Fix:** rppd
+  degeneration to vss and no tail; the loop gain is then close to a resistor ratio.
+- **Symptom:** 23.6 dB at fast_hot with 50 mV of pair drain margin. **Cause:** the constant-gm
+  current rises 1.4x there and the output CM with it. **Fix:** pair bulk on vdd (the body effect
+  lifts the common source about 0.3 V).
+- **Symptom:** gain spread of 3.7 dB over the corners. **Cause:** the pair's gds scales with the
+  current, not with 1/R. **Fix:** L = 0.8 um, which brought the spread to 2.6 dB.
+- **Symptom:** 4.65 nV/rtHz with a 1.1 mA tail. **Cause:** the hv PMOS reaches only gm/Id of
+  about 7.5-9 here, and gate and bulk resistance add noise. **Fix:** 1.8 mA tail, 40 fingers.
+- **Symptom:** neutralisation at first seemed to cost bandwidth. **Cause:** the gain was taken
+  from the sense terminals, which hid the Miller pole at the plate. **Fix:** a plate-to-sense
+  pole figure (tau_in_ns) and 96 fF of neutralisation a side.
+- **Symptom:** plate current 3.4% low at slow_cold. **Cause:** finger geometry and the drain
+  voltage error of the NMOS mirror feeding the 200:1 PMOS mirror. **Fix:** 2 um fingers and 194
+  units instead of 200.
+
+## High-pass filter and PGA
+- **Symptom:** stage-1 gain halved. **Cause:** the pair's output conductance at L = 0.45 um
+  (42 uS) beside a 20 kOhm load. **Fix:** a cascode.
+- **Symptom:** -1.45 dB through the hpf, -1.3 dB through the AC link, stage-1 tau 4.3 ns.
+  **Cause:** the Miller capacitance of both stages. **Fix:** cascodes on both stages (a MOS
+  neutraliser on stage 2 first, which needed W equal to the pair's, not half).
+- **Symptom:** 1.5% compression at slow_hot and 2.7% at slow_cold. **Cause:** the output PMOS
+  current sources ran out of headroom at the top of the swing on 3.0 V. **Fix:** the PMOS
+  current enters below the stage-2 cascode.
+- **Symptom:** 1.06% compression at slow_hot after the stage-2 sources moved to 0.4 V.
+  **Cause:** the pair starved under the cascode; the tails were marginal at 0.3 V. **Fix:** a
+  low-Vov tail reference, sources kept at 0.3 V.
+- **Symptom:** the output CM loop rang at 11 MHz at slow_cold. **Cause:** the stage-2 cascode
+  raised the loop gain. **Fix:** compensation 2 pF to 5 pF.
+- **Symptom:** stage-1 gain 3.5 dB low with a high-Vov bleed mirror. **Cause:** the mirror ran
+  11% high, near triode, and loaded the stage-1 load. **Fix:** the 8u/1u units from ib.
+- **Symptom (open):** output CM 1.75-2.14 V over the corners with the real hall_bias, outside
+  the 1.8-2.0 V window. **Cause:** a current x resistor reference whose current, from the
+  constant-gm cell, moves +-30%.
+- **Symptom (open):** PGA output offset 91 mV 3 sigma against 40 mV (10 samples at typ).
+  **Cause:** the stage-2 pair at L = 0.45 um, where the kit's length mismatch does not scale
+  with area.
+
+## Demodulator, AAF and level shifter
+- **Symptom:** with vddl = 0 the level shifter's out came up high drawing 132 uA at fast_hot,
+  then (after a first change) stuck half-way at slow_cold drawing 95 uA. **Cause:** a weak
+  long-L pull-down lost to the latch, and with vddl absent the 1.2 V inverters' outputs float
+  and couple up through the pull-downs' gate-drain capacitance. **Fix:** the latch's PMOS on
+  node a twice as wide as on b, and the vddl-absent pull-down made strong (2u/0.45u), gated by
+  a, so it still draws no static current (design review D7).
+- **Symptom:** 220 mV of differential left during hold. **Cause:** a switch-sized hold gate
+  against the PGA's 3 kOhm source. **Fix:** hold gate 8u/20u.
+- **Symptom:** AAF f0 8% low. **Cause:** the input pair's gate capacitance (0.45-0.6 pF) adds
+  to C2. **Fix:** C2 4.4 pF.
+- **Symptom:** AAF offset 2.58 mV 3 sigma. **Cause:** a PMOS mirror in weak inversion. **Fix:**
+  the mirror in strong inversion and the pair at 500 um2: 2.03 mV (10 samples at typ).
+- **Symptom:** AAF phase margin 52 degrees. **Cause:** the large mirror's pole-zero pair.
+  **Fix:** nulling resistor 1.5 to 3 kOhm: 53-59 degrees.
