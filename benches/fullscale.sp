@@ -17,13 +17,15 @@ vddl bvddl 0 {vddl}
 vtlead tlead_ns 0 {t_lead*1e9}
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd={t_rel} code={code}
 * xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7
-.option method=gear reltol=1e-4 xtrtol=7
+* time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
+* default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
+* edge; 1e-12 C leaves the step to reltol on every node that carries signal charge
+.option method=gear reltol=1e-4 xtrtol=7 chgtol=1e-12
 .save v(tlead_ns) v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.hold) v(xh.xchip.ph)
 + v(xh.xchip.pga_p) v(xh.xchip.pga_n)
 
 .control
-tran 1n 52u 0 2n
+tran 10n 52u 0 20n
 meas tran hold_pre find v(xh.xchip.hold) at=1.9u
 meas tran vdd_pre find v(bvdd) at=1.9u
 if hold_pre < 0.95*vdd_pre

@@ -14,7 +14,7 @@
 * t_lead: the lead of the field over the demodulation clock that maximises the code-7 output at
 * typ (design review D5), found by the 1 ns sweep of the fullscale bench and used unchanged at
 * every corner and in the model.
-.param t_lead = 20n
+.param t_lead = 7n
 .subckt harness bvdd bvddl outp outn rdy fld vos=0 bfs=1.25m tlead={t_lead} tclk=200n tpd=2u code=7
 xbw bvdd bvddl cvdd cvss cvddl bondwires
 xchip cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref clk pd c2 c1 c0 rdy outp outn nashrx
@@ -23,8 +23,12 @@ xplate hp_ip hp_in hp_sp hp_sn fld plate vos={vos}
 iiref cvss iref 10u
 * link clock, 2 MHz, 50% duty, 1 ns edges, vddl swing
 vclk clk cvss pulse(0 {vddl} {tclk} 1n 1n 249n 500n)
-* field: the same clock, tlead earlier
+* field: the same clock, tlead earlier (no source edges at all when there is no field)
+.if (bfs == 0)
+vfld fld 0 0
+.else
 vfld fld 0 pulse({bfs} {-bfs} {tclk-tlead} 1n 1n 249n 500n)
+.endif
 vpd pd cvss pwl(0 {vddl} {tpd} {vddl} {tpd+2n} 0)
 vc2 c2 cvss {vddl*floor(code/4)}
 vc1 c1 cvss {vddl*(floor(code/2)-2*floor(code/4))}

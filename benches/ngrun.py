@@ -36,7 +36,17 @@ def run(deck, tag, params, want):
         if len(hits) != 1:
             fail(f"{deck} has no single .param {name}")
         body[hits[0]] = f".param {name}={value}"
-    text = "\n".join([title, header, cells] + body) + "\n"
+    # the deck's own includes (top level, plate, harness) are inlined, so that $ROOT in them
+    # (the sequencer's compiled RTL) is resolved; the cells come from $SIGNOFF_NETLIST
+    inlined = []
+    for line in body:
+        m = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if m and not os.path.isabs(m.group(1)):
+            with open(os.path.join(ROOT, m.group(1))) as f:
+                inlined.append(f.read())
+        else:
+            inlined.append(line)
+    text = "\n".join([title, header, cells] + inlined) + "\n"
     text = text.replace("$ROOT", ROOT)
     path = os.path.join(folder, f"{tag}.sp")
     with open(path, "w") as f:
@@ -49,7 +59,8 @@ def run(deck, tag, params, want):
         text = f.read()
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
-    for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted"):
+    for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted",
+                "mismatched XSPICE/co-simulator"):
         if bad in text:
             fail(f"'{bad}' in {log}")
     figures = {}

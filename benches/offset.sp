@@ -1,11 +1,21 @@
 * nashrx offset deck: output offset at code 7, no field, one plate-offset sign (vos_plate)
 * Run twice by benches/offset.py (+800 uV, then -800 uV), with the same mismatch draw. The chip
 * is driven through its bond wires, the real level shifters, the shared bias tree and the
-* sequencer (design review D9). pd is held 1 us (every latch and bias is cleared asynchronously
+* sequencer (design review D9). pd is held 0.3 us (every latch and bias is cleared asynchronously
 * and sits in power-down from the operating point on); the sequencer releases the channel 16
-* clock cycles after the synchronised release, and the output is averaged over the last 8 clock
-* periods of a 40 us run (design review D10: at most 50 us). The run stops with an error when en,
-* hold or short were not at their rails before the release, or rdy did not rise.
+* clock cycles after the synchronised release (at about 9.7 us).
+* The settled output offset is taken without waiting the 26-33 us that the AAF needs to settle
+* (design review D10: the whole CI within 90 minutes): at DC the Sallen-Key's resistors carry no
+* current, so each leg's output is the mean of its demodulator output plus its buffer's error,
+* out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 4 whole clock periods
+* + mean((outp - n2p) - (outn - n2n)), both over 15-17 us (5-7 us after the release), when the
+* PGA and demodulator have settled and the AAF's remaining slope puts under 30 uV on out - n2.
+* On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.70-0.74 mV from
+* 4 us after the release to the end, while the output itself still rang from the release by
+* up to 2.2 mV at 36 us. vo_end_mv is the output itself over the same window (the AAF not yet
+* settled: printed for comparison only).
+* The run stops with an error when en, hold or short were not at their rails before the release,
+* or rdy did not rise.
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
@@ -14,28 +24,41 @@
 .param vos_plate=800u
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
-xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=1u code=7
+xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.3u code=7
 * xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7
-.option method=gear reltol=1e-4 xtrtol=7
+* time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
+* default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
+* edge; 1e-12 C leaves the step to reltol on every node that carries signal charge
+.option method=gear reltol=1e-4 xtrtol=7 chgtol=1e-12
 .save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
++ v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 
 .control
-tran 2n 40u 0 5n
-meas tran en_pre find v(xh.xchip.en) at=0.95u
-meas tran hold_pre find v(xh.xchip.hold) at=0.95u
-meas tran short_pre find v(xh.xchip.short) at=0.95u
-meas tran vdd_pre find v(bvdd) at=0.95u
+tran 10n 17u 0 20n
+meas tran en_pre find v(xh.xchip.en) at=0.25u
+meas tran hold_pre find v(xh.xchip.hold) at=0.25u
+meas tran short_pre find v(xh.xchip.short) at=0.25u
+meas tran vdd_pre find v(bvdd) at=0.25u
 if (en_pre > 0.05) | (hold_pre < 0.95*vdd_pre) | (short_pre < 0.95*vdd_pre)
   echo "Error: before release en, hold or short was not at its rail"
   quit 1
 end
 meas tran trdy when v(rdy)=0.5 rise=1
+let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
+let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
 let vd = v(outp)-v(outn)
-meas tran vo avg vd from=36u to=40u
-let vo_mv = vo*1000
+if trdy > 10.5u
+  echo "Error: rdy rose later than 10.5 us: the window is not 4.5 us or more after the release"
+  quit 1
+end
+meas tran dem avg vdem from=15u to=17u
+meas tran buf avg vbuf from=15u to=17u
+meas tran vend avg vd from=15u to=17u
+let vo_mv = (dem + buf)*1000
+let vo_end_mv = vend*1000
 let trdy_us = trdy*1e6
 echo "vo_mv = $&vo_mv"
+echo "vo_end_mv = $&vo_end_mv"
 echo "trdy_us = $&trdy_us"
 .endc
 .end

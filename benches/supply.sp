@@ -12,12 +12,14 @@ vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd=1u code=7
 * xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7
-.option method=gear reltol=1e-4 xtrtol=7
+* time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
+* default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
+* edge; 1e-12 C leaves the step to reltol on every node that carries signal charge
+.option method=gear reltol=1e-4 xtrtol=7 chgtol=1e-12
 .save v(bvdd) i(vdd) v(rdy)
 
 .control
-tran 2n 20.2u 0 5n
+tran 10n 20.2u 0 20n
 meas tran trdy when v(rdy)=0.5 rise=1
 meas tran iact avg i(vdd) from=16.2u to=20.2u
 let idd_ma = -iact*1e3

@@ -34,7 +34,7 @@ XMla  da da vss vss sg13_hv_nmos w=4u l=2u                ; NMOS mirror load, di
 XMlb  sg da vss vss sg13_hv_nmos w=4u l=2u                ; NMOS mirror load, output
 XMld  da enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: mirror gate to vss
 XMsd  sg enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: sink gate to vss
-XCc   sg vss cap_cmim w=26u l=26u                         ; 1 pF dominant pole at the OTA output (sink gate)
+XCc   sg vss cap_cmim w=52u l=52u                         ; 4 pF dominant pole at the OTA output (sink gate): 1 pF oscillated at slow_cold (4-5 us period); settles in 1.6 us at every corner
 XMsk  hp_in sg vss vss sg13_hv_nmos w=120u l=0.45u ng=12  ; sink: 2 mA with Vds down to 0.15 V (triode) at Vgs about 1.5 V
 
 * ---- beta multiplier, 10 uA, gm of XMb1 = 2(1-1/sqrt(K))/Rb in strong inversion ----

@@ -49,12 +49,6 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   raised the loop gain. **Fix:** compensation 2 pF to 5 pF.
 - **Symptom:** stage-1 gain 3.5 dB low with a high-Vov bleed mirror. **Cause:** the mirror ran
   11% high, near triode, and loaded the stage-1 load. **Fix:** the 8u/1u units from ib.
-- **Symptom (open):** output CM 1.75-2.14 V over the corners with the real hall_bias, outside
-  the 1.8-2.0 V window. **Cause:** a current x resistor reference whose current, from the
-  constant-gm cell, moves +-30%.
-- **Symptom (open):** PGA output offset 91 mV 3 sigma against 40 mV (10 samples at typ).
-  **Cause:** the stage-2 pair at L = 0.45 um, where the kit's length mismatch does not scale
-  with area.
 
 ## Demodulator, AAF and level shifter
 - **Symptom:** with vddl = 0 the level shifter's out came up high drawing 132 uA at fast_hot,
@@ -71,3 +65,57 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   the mirror in strong inversion and the pair at 500 um2: 2.03 mV (10 samples at typ).
 - **Symptom:** AAF phase margin 52 degrees. **Cause:** the large mirror's pole-zero pair.
   **Fix:** nulling resistor 1.5 to 3 kOhm: 53-59 degrees.
+- **Symptom:** at slow_cold the plate's sense CM oscillated with a period of 4-5 us (0.93-1.30 V),
+  which starved the PGA's stage-1 tails. **Cause:** the plate-bias CM loop's dominant pole (1 pF
+  at the sink gate) was too weak for the loop gain at ss, -40 C. **Fix:** 4 pF; the sense CM now
+  settles within 1% in 1.4-1.6 us at every corner (hall_bias, plate and preamp transient with en
+  stepped; scratch run at the five corners).
+
+## PGA start-up (second pass)
+- **Symptom:** the PGA outputs sat at vdd for 2.5 us after en, then fell to 0.5 V and came back
+  by 5.5 us; the chip transient was stiff there. **Cause:** the stage-1 outputs drop about 1 V at
+  start and couple through the 3 pF AC link, pushing the stage-2 gates to -0.8 V and dragging vb2
+  with them; the CM servo wound up at vdd. **Fix:** a start-up pulse made in the cell from en
+  (an RC, 1.1-1.8 us) ties the link to a stiffened vb2, shorts the hpf outputs (so the preamp's
+  plate-offset step dies away) and presets the servo; the switches let go in order.
+- **Symptom:** tying the stage-2 gates to their own drains during the pulse starved the tails.
+  **Cause:** the cascode holds that node near 0.9 V. **Fix:** tie them to the vb2 replica.
+- **Symptom:** a CM glitch to the rail at the end of the pulse. **Cause:** a booster diode left on
+  vb2 and nb2, or the preset left on the servo gate, after its source stopped. **Fix:** release
+  in order: joins, then the link switches fading, then sources and sinks.
+- **Symptom:** the outputs held at vdd for 1.4 us. **Cause:** nb2 slewed 35 pF of tail gate on
+  10 uA. **Fix:** a switched 10x booster during the pulse.
+- **Symptom:** stage-2 gain 1.6 dB low at g2 = 0 once the tails were lengthened. **Cause:** the
+  degeneration had counted on the tails' low output resistance. **Fix:** degeneration retuned.
+- **Symptom:** output CM 1.75-2.14 V over the corners. **Cause:** a constant-gm current times a
+  resistor plus one Vgs. **Fix:** vref = (I Rs + m Vgs + k vdd)/(1 + k), weights fitted on the five
+  corners: 1.89-1.92 V.
+- **Symptom:** PGA output offset 91 mV 3 sigma. **Cause:** the stage-2 pair at L = 0.45 um.
+  **Fix:** 124u/0.8u, tails 960u/4u and the PMOS shares 240u/2u: 31.5 mV 3 sigma (10 samples at
+  typ).
+- **Symptom:** with the chip in power-down at slow_cold, nominal and with mismatch, the operating
+  point failed gmin stepping, source stepping and ngspice's transient fallback, so every slow_cold
+  chip bench died before it started. **Cause:** power-down cut every source of the PGA's tail,
+  cascode, replica-diode and start-up booster nodes and of the node between two series switches,
+  which were then held only by about 1e-20 A of leakage at -40 C. **Fix:** each such node switched
+  to a rail in power-down (NMOS to vss on enb, PMOS to vdd on en for the servo mirror diode), and
+  the mid-switch node held by a g0b switch that is open whenever its branch is on: no static
+  path, about 25 nA more leakage at fast_hot.
+
+## Benches
+- **Symptom:** a chip transient of 13 us took 7 minutes, with about 290 time points after every
+  clock edge. **Cause:** ngspice's charge tolerance (chgtol 1e-14 C) held the 3.3 V logic's
+  femtofarad nodes to tiny steps, and ngspice cuts trtol to 1 when XSPICE devices are present.
+  **Fix:** chgtol = 1e-12 and xtrtol = 7 in the chip benches: about 80 points an edge, 6-7 s of
+  computing for each simulated microsecond.
+- **Symptom:** a bench that ran op and then tran, or two transients, got an idle sequencer in the
+  second analysis ("This VVP simulation has already run and can not be reused"; "mismatched
+  XSPICE/co-simulator input counts: 6/0") and printed a zero output. **Cause:** the Icarus
+  co-simulation serves one analysis per ngspice process. **Fix:** one transient a process; the
+  benches that need two (both plate-offset signs, two release phases) run their deck twice from a
+  script, which stops on that warning.
+- **Symptom:** the offset averaged over 34-36 us read 0.51 mV where the settled value is 0.71 mV.
+  **Cause:** the output still rang (up to 2.9 mV at 5 us after the release, 0.2 mV at 26 us) from
+  the release of hold and short. **Fix:** the settled DC offset is taken as the mean of the
+  demodulator's output plus the AAF buffers' error (out less + input), which holds at 0.70-0.74 mV
+  from 4 us after the release on.
