@@ -1,8 +1,8 @@
 """One ngspice run of a channel deck inside a command bench of signoff.
 
 The sequencer's co-simulation (d_cosim in Icarus) serves one analysis per ngspice process, so a
-bench that needs two transients (both plate-offset signs, two release phases) runs its deck twice.
-run() builds each deck from signoff's corner header and cell netlist ($SIGNOFF_HEADER,
+bench that needs two transients (both plate-offset signs, two release phases) runs its deck twice;
+a bench of one transient runs this file as its command. run() builds each deck from signoff's corner header and cell netlist ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST) and the bench deck with its .param lines set, runs ngspice in $SIGNOFF_DIR,
 and returns the figures it printed ("name = number"). It stops the bench (non-zero exit) on an
 ngspice error, a failed measure, a missing figure, or an operating point that ngspice could find
@@ -75,3 +75,13 @@ def run(deck, tag, params, want):
     if missing:
         fail(f"{log} printed no {', '.join(missing)}")
     return figures
+
+
+if __name__ == "__main__":
+    # a bench of one transient: python3 benches/ngrun.py DECK FIGURE [FIGURE ...]
+    if len(sys.argv) < 3:
+        fail("usage: ngrun.py DECK FIGURE [FIGURE ...]")
+    deck = sys.argv[1]
+    tag = os.path.splitext(os.path.basename(deck))[0]
+    for name, value in run(deck, tag, {}, sys.argv[2:]).items():
+        print(f"{name} = {value:.6g}")

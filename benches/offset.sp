@@ -8,10 +8,10 @@
 * (design review D10: the whole CI within 90 minutes): at DC the Sallen-Key's resistors carry no
 * current, so each leg's output is the mean of its demodulator output plus its buffer's error,
 * out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 4 whole clock periods
-* + mean((outp - n2p) - (outn - n2n)), both over 15-17 us (5-7 us after the release), when the
-* PGA and demodulator have settled and the AAF's remaining slope puts under 30 uV on out - n2.
-* On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.70-0.74 mV from
-* 4 us after the release to the end, while the output itself still rang from the release by
+* + mean((outp - n2p) - (outn - n2n)), both over 13.5-15.5 us (3.8-5.8 us after the release),
+* when the PGA and demodulator have settled and the AAF's slope puts under 30 uV on out - n2.
+* On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.69-0.74 mV from
+* 3.3 us after the release to the end, while the output itself still rang from the release by
 * up to 2.2 mV at 36 us. vo_end_mv is the output itself over the same window (the AAF not yet
 * settled: printed for comparison only).
 * The run stops with an error when en, hold or short were not at their rails before the release,
@@ -34,7 +34,7 @@ xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.3u code=7
 + v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 
 .control
-tran 10n 17u 0 20n
+tran 10n 15.5u 0 20n
 meas tran en_pre find v(xh.xchip.en) at=0.25u
 meas tran hold_pre find v(xh.xchip.hold) at=0.25u
 meas tran short_pre find v(xh.xchip.short) at=0.25u
@@ -47,13 +47,13 @@ meas tran trdy when v(rdy)=0.5 rise=1
 let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
 let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
 let vd = v(outp)-v(outn)
-if trdy > 10.5u
-  echo "Error: rdy rose later than 10.5 us: the window is not 4.5 us or more after the release"
+if trdy > 10u
+  echo "Error: rdy rose later than 10 us: the window is not 3.5 us or more after the release"
   quit 1
 end
-meas tran dem avg vdem from=15u to=17u
-meas tran buf avg vbuf from=15u to=17u
-meas tran vend avg vd from=15u to=17u
+meas tran dem avg vdem from=13.5u to=15.5u
+meas tran buf avg vbuf from=13.5u to=15.5u
+meas tran vend avg vd from=13.5u to=15.5u
 let vo_mv = (dem + buf)*1000
 let vo_end_mv = vend*1000
 let trdy_us = trdy*1e6
