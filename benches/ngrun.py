@@ -1,12 +1,13 @@
 """One ngspice run of a channel deck inside a command bench of signoff.
 
 The sequencer's co-simulation (d_cosim in Icarus) serves one analysis per ngspice process, so a
-bench that needs two transients (both plate-offset signs, two release phases) runs its deck twice;
-a bench of one transient runs this file as its command. run() builds each deck from signoff's corner header and cell netlist ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST) and the bench deck with its .param lines set, runs ngspice in $SIGNOFF_DIR,
-and returns the figures it printed ("name = number"). It stops the bench (non-zero exit) on an
-ngspice error, a failed measure, a missing figure, or an operating point that ngspice could find
-only by its transient fallback (design review D9).
+bench that needs two transients (both plate-offset signs, two release phases) runs its deck
+twice; a bench of one transient runs this file as its command. run() builds each deck from
+signoff's corner header and cell netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and the bench deck
+with its .param lines set, runs ngspice in $SIGNOFF_DIR, and returns the figures it printed
+("name = number"). It stops the bench (non-zero exit) on an ngspice error, a failed measure, a
+missing figure, an operating point that ngspice could find only by its transient fallback, or a
+co-simulation that did not load (design review D9).
 """
 import os
 import re
@@ -19,6 +20,18 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 def fail(msg):
     sys.exit(f"{os.path.basename(sys.argv[0])}: {msg}")
+
+
+def simulate(folder, tag, text):
+    path = os.path.join(folder, f"{tag}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, f"{tag}.log")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    with open(log) as f:
+        return proc, f.read(), log
 
 
 def run(deck, tag, params, want):
@@ -46,17 +59,21 @@ def run(deck, tag, params, want):
                 inlined.append(f.read())
         else:
             inlined.append(line)
-    text = "\n".join([title, header, cells] + inlined) + "\n"
-    text = text.replace("$ROOT", ROOT)
-    path = os.path.join(folder, f"{tag}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    log = os.path.join(folder, f"{tag}.log")
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    with open(log) as f:
-        text = f.read()
+    deck_text = "\n".join([title, header, cells] + inlined) + "\n"
+    deck_text = deck_text.replace("$ROOT", ROOT)
+    proc, text, log = simulate(folder, tag, deck_text)
+    for tighter in ("1e-13", "1e-14"):
+        if "Timestep too small" not in text or "chgtol=1e-12" not in deck_text:
+            break
+        # at chgtol 1e-12, ngspice stopped with 'timestep too small' in about 7% of the offset
+        # runs of the first CI run, each time within the PGA's start-up pulse, and a small change
+        # of the time steps cleared it: such a run is made again at a tighter chgtol (slower, no
+        # less accurate), first 1e-13, then ngspice's default 1e-14; each failed log stays beside
+        # it as NAME.chgtol-1e-12.log and so on
+        old = "1e-12" if tighter == "1e-13" else "1e-13"
+        os.replace(log, log[:-4] + f".chgtol-{old}.log")
+        retry = deck_text.replace("chgtol=1e-12", f"chgtol={tighter}")
+        proc, text, log = simulate(folder, tag, retry)
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
     for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted",

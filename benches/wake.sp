@@ -2,7 +2,7 @@
 * pd is held 20 us (design review D9: every latch and bias sits in power-down first; en, hold
 * and short are checked at their rails before the release), then released; the full-scale
 * field runs throughout (code 7, plate offset +800 uV). The final value is the mean over the
-* last 4 us of 80 us; t_wake_us is the last time the output leaves the +-1% band about it,
+* last 4 us of 70 us; t_wake_us is the last time the output leaves the +-1% band about it,
 * less the release time.
 .include cells/nashrx.sp
 .include benches/plate.sp
@@ -20,7 +20,7 @@ xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd=20u code=7
 .save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
 
 .control
-tran 10n 80u 0 20n
+tran 10n 70u 0 20n
 meas tran en_pre find v(xh.xchip.en) at=19.9u
 meas tran hold_pre find v(xh.xchip.hold) at=19.9u
 meas tran short_pre find v(xh.xchip.short) at=19.9u
@@ -31,7 +31,7 @@ if (en_pre > 0.05) | (hold_pre < 0.95*vdd_pre) | (short_pre < 0.95*vdd_pre)
 end
 meas tran trdy when v(rdy)=0.5 rise=1
 let vd = v(outp)-v(outn)
-meas tran vfinal avg vd from=76u to=80u
+meas tran vfinal avg vd from=66u to=70u
 * zero where the output leaves the 1% band for the last time
 let band = abs(vd - vfinal) - 0.01*abs(vfinal)
 meas tran tout when band=0 cross=last

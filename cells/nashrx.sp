@@ -17,8 +17,8 @@ xdem  vdd vss pga_p pga_n dem_p dem_n ph hold ck stopped demod
 xaaf  vdd vss en dem_p dem_n outp outn short ib_aaf aaf
 
 * ---- 1.2 V to 3.3 V. hold and short must default high when vddl is absent (design review D7):
-* the sequencer drives their complements, whose shifter output the weak pull-down takes low,
-* so the shifter's outb (hold, short) goes high.
+* the sequencer drives their complements, whose shifter output the vddl-absent pull-down takes
+* low, so the shifter's outb (hold, short) goes high.
 xls_ph  vddl vdd vss ph_l      ph      phb_nc    lvlshift
 xls_ck  vddl vdd vss ck_l      ck      ckb_nc    lvlshift
 xls_en  vddl vdd vss en_l      en      enb       lvlshift

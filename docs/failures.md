@@ -119,3 +119,10 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   the release of hold and short. **Fix:** the settled DC offset is taken as the mean of the
   demodulator's output plus the AAF buffers' error (out less + input), which holds at 0.70-0.74 mV
   from 4 us after the release on.
+- **Symptom:** in the first CI run on a clean clone, 15 of about 200 offset transients stopped
+  with ngspice's "timestep too small" at 1.6-3.0 us, inside the PGA's start-up pulse, and the
+  offset rows went unmeasured for those samples. **Cause:** the looser charge tolerance (chgtol
+  1e-12 C) on the PGA's start-up switching; a small change of the time steps (another maximum
+  step, another end time, chgtol 1e-13) ran the same sample through. **Fix:** benches/ngrun.py
+  runs such a transient again at chgtol 1e-13, then at ngspice's default 1e-14, keeping the
+  failed log beside it. Open for the next issue: a start-up that ngspice takes at 1e-12.
