@@ -1,9 +1,10 @@
 * nashrx fullscale deck: code-7 output for the full-scale field, one pd release time (t_rel)
 * The full-scale field (1.25 mT, chopped with the bench's own clock advanced by t_lead), plate
-* offset +800 uV; the output is averaged over the last 2 us of 40 us (about 29 us after the
-* release, where the AAF is within 1.5% at slow_hot and 0.6% at typ). The PGA output and the
-* demodulator's ph are written for the lead sweep of benches/fullscale.py. The run stops with an error when hold was not at its
-* rail before the release or rdy did not rise.
+* offset +800 uV; the output is averaged over the last 2 us of 46 us (about 35 us after the
+* release, where the AAF is within 0.5% at slow_hot and 0.2% at typ; at 40 us the two releases
+* of benches/fullscale.py differed by 0.16% at typ, at 52 us by 0.01%). The PGA output and the
+* demodulator's ph are written for the lead sweep of benches/fullscale.py. The run stops with an
+* error when hold was not at its rail before the release or rdy did not rise.
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
@@ -25,7 +26,7 @@ xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd={t_rel} code={cod
 + v(xh.xchip.pga_p) v(xh.xchip.pga_n)
 
 .control
-tran 10n 40u 0 20n
+tran 10n 46u 0 20n
 meas tran hold_pre find v(xh.xchip.hold) at=1.9u
 meas tran vdd_pre find v(bvdd) at=1.9u
 if hold_pre < 0.95*vdd_pre
@@ -35,7 +36,7 @@ end
 meas tran trdy when v(rdy)=0.5 rise=1
 meas tran tl find v(tlead_ns) at=1u
 let vd = v(outp)-v(outn)
-meas tran fs avg vd from=38u to=40u
+meas tran fs avg vd from=44u to=46u
 let fs_v = fs
 let trdy_us = trdy*1e6
 echo "fs_v = $&fs_v"

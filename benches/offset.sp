@@ -3,12 +3,12 @@
 * is driven through its bond wires, the real level shifters, the shared bias tree and the
 * sequencer (design review D9). pd is held 0.1 us (every latch and bias is cleared asynchronously
 * and sits in power-down from the operating point on); the sequencer releases the channel 16
-* clock cycles after the synchronised release (at about 9.2 us).
+* clock cycles after the synchronised release and the clock watch's first clear (at about 9.7 us).
 * The settled output offset is taken without waiting the 26-33 us that the AAF needs to settle
 * (design review D10: the whole CI within 90 minutes): at DC the Sallen-Key's resistors carry no
 * current, so each leg's output is the mean of its demodulator output plus its buffer's error,
 * out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 4 whole clock periods
-* + mean((outp - n2p) - (outn - n2n)), both over 13-15 us (3.8-5.8 us after the release),
+* + mean((outp - n2p) - (outn - n2n)), both over 13.5-15.5 us (3.8-5.8 us after the release),
 * when the PGA and demodulator have settled and the AAF's slope puts under 30 uV on out - n2.
 * On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.69-0.74 mV from
 * 3.3 us after the release to the end, while the output itself still rang from the release by
@@ -34,7 +34,7 @@ xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.1u code=7
 + v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 
 .control
-tran 10n 15u 0 20n
+tran 10n 15.5u 0 20n
 meas tran en_pre find v(xh.xchip.en) at=0.05u
 meas tran hold_pre find v(xh.xchip.hold) at=0.05u
 meas tran short_pre find v(xh.xchip.short) at=0.05u
@@ -47,13 +47,13 @@ meas tran trdy when v(rdy)=0.5 rise=1
 let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
 let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
 let vd = v(outp)-v(outn)
-if trdy > 9.5u
-  echo "Error: rdy rose later than 9.5 us: the window is not 3.5 us or more after the release"
+if trdy > 10u
+  echo "Error: rdy rose later than 10 us: the window is not 3.5 us or more after the release"
   quit 1
 end
-meas tran dem avg vdem from=13u to=15u
-meas tran buf avg vbuf from=13u to=15u
-meas tran vend avg vd from=13u to=15u
+meas tran dem avg vdem from=13.5u to=15.5u
+meas tran buf avg vbuf from=13.5u to=15.5u
+meas tran vend avg vd from=13.5u to=15.5u
 let vo_mv = (dem + buf)*1000
 let vo_end_mv = vend*1000
 let trdy_us = trdy*1e6

@@ -20,7 +20,7 @@ build/signoff/nashrx/report.json. The first CI run on a clean clone was stopped 
 | D7 level shifters undefined without vddl | the level shifter's vddl-absent pull-down (cells/lvlshift.sp); hold and short leave the sequencer active low so that the default is en = 0, hold = short = 1 (cells/nashrx.sp); scratch D7 runs of the cell at slow_cold, fast_cold, fast_hot | the D7 bench of the chip is not built (next issue): pending |
 | D8 stopped clock froze the demodulator | the clock watch in the demodulator (cells/demod.sp) raises stopped 0.6-1.2 us after ck stops; the sequencer treats it like pd for hold, short and rdy (rtl/nashrx_seq.sv) | the D8 bench (clock stopped 10 us at full scale) is not built (next issue): pending |
 | D9 benches that could not fail | every chip bench drives the chip through bond wires (benches/bondwires.sp), the real level shifters, bias tree and sequencer; benches offset, fullscale and wake check en, hold and short at their rails before the release and stop on a missing rdy; the command benches stop on any ngspice error, failed measure, transient fallback of the operating point or a co-simulation that did not load (benches/ngrun.py); bench offset prints vos_diff_mv | in place; the deck benches (wake, pd, supply) cannot see ngspice's transient fallback of the operating point themselves and rely on the rail checks |
-| D10 the sign-off run did not fit CI | each offset run simulates 15 us and checks its operating point and rdy; the projected CI time is stated below | projected about 110 minutes: over the 90 of the review, open |
+| D10 the sign-off run did not fit CI | each offset run simulates 15.5 us and checks its operating point and rdy; the projected CI time is stated below | projected about 110 minutes: over the 90 of the review, open |
 | noted: CM target moves with the resistor corner | hall_bias's sink keeps 2 mA with hp_in at 0.19 V at fast_hot (first-cut run of the bias owner); bench preamp prints idd_plate_ma and vcm_sense_v at every corner | 0.15 V case not run: open |
 | noted: level-shifter skew | the level shifter's rise-fall skew is -0.42..+0.30 ns at the five corners and the duty error at the demodulator's switches -0.05..+0.01% (scratch runs of the cell owner) | not a project bench yet: open |
 
@@ -35,8 +35,9 @@ build/signoff/nashrx/report.json. The first CI run on a clean clone was stopped 
 ## D10: run time
 
 The offset rows are 150 runs of the offset bench (30 samples x 5 corners), each two chip
-transients (both plate-offset signs) of 15 us: 0.1 us of pd, about 9.1 us of the sequencer's
-synchronisation and 16-cycle hold, then 5.8 us after the release. The settled offset is taken
+transients (both plate-offset signs) of 15.5 us: 0.1 us of pd, about 9.6 us of the sequencer's
+synchronisation, the clock watch's first clear and the 16-cycle hold, then 5.8 us after the
+release. The settled offset is taken
 from the demodulator's mean and the AAF buffers' error rather than by waiting the 26-33 us that
 the AAF needs to settle (benches/offset.sp says how, and on what run the two were compared).
 
@@ -52,7 +53,7 @@ the AAF needs to settle (benches/offset.sp says how, and on what run the two wer
   1 uV): typ -2.65..+2.40 mV (26 samples), slow_hot -2.41..+2.29 (28), slow_cold -2.48..+2.19
   (19), fast_hot -2.65..+2.30 (24), against +-5 mV; the 2 mV stretch rows miss.
 - Projected CI time on 8 cores: the offset samples about 85 minutes, their reruns about 5, the
-  other benches about 20 (they run after the offset bench: fullscale 10 transients of 40 us,
+  other benches about 20 (they run after the offset bench: fullscale 10 transients of 46 us,
   wake 5 of 70 us, pd, supply, 90 preamp and 5 pga AC runs): **about 110 minutes. This exceeds the
   90 minutes of design review D10 and leaves little room under CI's 120.** Samples and corners
   are not cut. What would bring it down is the next issue's: the chip costs about 13 ms a time
