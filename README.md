@@ -35,8 +35,8 @@ not met yet stands in `signoff/pending` with its reason and figure.
 | row | limit | figure | run |
 |---|---|---|---|
 | full scale at typ, code 7 (project) | 0.95-1.05 V | 1.015 V with 52 us runs, 1.024 V with 40 us runs (best lead 7 ns, the stated t_lead) | `signoff sim signoff/nashrx.toml fullscale --corner typ`, 2026-12-19 |
-| full scale, every corner (project) | 0.8-1.25 V | fast_hot 0.774 V: **pending** | `signoff sim ... fullscale --corner fast_hot` |
-| release phase (project, D1) | +-0.5% | typ -0.011% (52 us runs, before the full-scale trim), +0.16% (40 us runs) | `signoff sim ... fullscale --corner typ` |
+| full scale, every corner (project) | 0.8-1.25 V | slow_hot 0.874 V (46 us runs); fast_hot 0.774 V: **pending** | `signoff sim ... fullscale --corner slow_hot / fast_hot` |
+| release phase (project, D1) | +-0.5% | typ -0.011% (52 us runs, before the full-scale trim), +0.16% (40 us runs); slow_hot +0.16% (46 us runs) | `signoff sim ... fullscale --corner typ / slow_hot` |
 | output offset, code 7, 3 sigma, either sign | +-5 mV | 3 sigma about the mean -2.65..+2.40 mV typ, -2.41..+2.29 slow_hot, -2.48..+2.19 slow_cold, -2.65..+2.30 fast_hot (19-28 samples each; fast_cold not reached) | first CI run on a clean clone, stopped after 121 of 150 samples (docs/review.md, D10) |
 | preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; extracted is the next issue) | `signoff sim ... noise --corner slow_hot` |
 | PGA dB-nonlinearity | 1 dB | 0.033 dB typ, at most 0.15 dB at the corners | `signoff sim ... pga --corner C` (PGA owner's runs) |
