@@ -16,6 +16,13 @@ import sys
 
 ROOT = os.getcwd()
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+# transient tolerances, loosest first. Rung 0 (the offset runs): half the time points of rung 2,
+# and within 0.16 mV of reltol 1e-4 on the 8 samples compared (typ, slow_cold, fast_hot, slow_hot,
+# fast_cold). Rung 1 only moves the time steps: it ran 7 of 8 typ runs through that had stopped at
+# rung 0, at rung 0's cost. Rung 2 is the setting of the benches whose figures are ratios of two
+# runs.
+LADDER = ["reltol=2e-4 chgtol=1e-11", "reltol=1.9e-4 chgtol=1e-11", "reltol=1e-4 chgtol=1e-12",
+          "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
 
 
 def fail(msg):
@@ -62,18 +69,18 @@ def run(deck, tag, params, want):
     deck_text = "\n".join([title, header, cells] + inlined) + "\n"
     deck_text = deck_text.replace("$ROOT", ROOT)
     proc, text, log = simulate(folder, tag, deck_text)
-    for tighter in ("1e-13", "1e-14"):
-        if "Timestep too small" not in text or "chgtol=1e-12" not in deck_text:
-            break
-        # at chgtol 1e-12, ngspice stopped with 'timestep too small' in about 7% of the offset
-        # runs of the first CI run, each time within the PGA's start-up pulse, and a small change
-        # of the time steps cleared it: such a run is made again at a tighter chgtol (slower, no
-        # less accurate), first 1e-13, then ngspice's default 1e-14; each failed log stays beside
-        # it as NAME.chgtol-1e-12.log and so on
-        old = "1e-12" if tighter == "1e-13" else "1e-13"
-        os.replace(log, log[:-4] + f".chgtol-{old}.log")
-        retry = deck_text.replace("chgtol=1e-12", f"chgtol={tighter}")
-        proc, text, log = simulate(folder, tag, retry)
+    # A transient that ngspice stops with 'timestep too small' is made again one step further
+    # down LADDER. The stops come at random (one in eight runs or so, at any of the settings that
+    # were tried, mostly inside the start-up of the plate's CM loop, the preamplifier and the PGA
+    # in the first half microsecond after en), and any small change of the time steps clears them.
+    # A deck names its first rung in its .option line; each failed log stays beside the run as
+    # NAME.rungN.log.
+    rung = next((i for i, r in enumerate(LADDER) if f" {r}" in deck_text), None)
+    while "Timestep too small" in text and rung is not None and rung + 1 < len(LADDER):
+        os.replace(log, log[:-4] + f".rung{rung}.log")
+        deck_text = deck_text.replace(f" {LADDER[rung]}", f" {LADDER[rung + 1]}")
+        rung += 1
+        proc, text, log = simulate(folder, tag, deck_text)
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
     for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted",

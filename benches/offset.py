@@ -4,9 +4,9 @@
 Prints vos_pos_mv (plate offset +800 uV), vos_neg_mv (-800 uV) and vos_diff_mv = (pos - neg)/2,
 the part that only clock-synchronous modulation of the plate current or the preamplifier gain
 can make (design review D9). Both runs share the sample's mismatch draw (same header and seed).
-When ngrun had to run one of the two again at a tighter charge tolerance, vos_diff_mv also holds
-the numerical difference between the two settings (0.04 mV on the one sample where that was
-compared, typ sample 15 of the first CI run).
+When ngrun had to run one of the two again at another rung of its ladder of tolerances,
+vos_diff_mv also holds the numerical difference between the two settings (within 0.16 mV on the
+eight samples where rungs 0 and 2 were compared).
 """
 from ngrun import run
 

@@ -7,8 +7,8 @@
 * The settled output offset is taken without waiting the 26-33 us that the AAF needs to settle
 * (design review D10: the whole CI within 90 minutes): at DC the Sallen-Key's resistors carry no
 * current, so each leg's output is the mean of its demodulator output plus its buffer's error,
-* out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 4 whole clock periods
-* + mean((outp - n2p) - (outn - n2n)), both over 13.5-15.5 us (3.8-5.8 us after the release),
+* out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 2 whole clock periods
+* + mean((outp - n2p) - (outn - n2n)), both over 13.5-14.5 us (3.8-4.8 us after the release),
 * when the PGA and demodulator have settled and the AAF's slope puts under 30 uV on out - n2.
 * On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.69-0.74 mV from
 * 3.3 us after the release to the end, while the output itself still rang from the release by
@@ -26,15 +26,18 @@ vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
 xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.1u code=7
 * xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
-* default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
-* edge; 1e-12 C leaves the step to reltol on every node that carries signal charge
-.option method=gear reltol=1e-4 xtrtol=7 chgtol=1e-12
+* time points; the analog circuit keeps the default truncation tolerance of 7. reltol and
+* chgtol: the first rung of benches/ngrun.py's ladder. About 150 of the 200 time points of a
+* clock period sit in the 10 ns after its two edges (level shifters, phase generator, clock
+* watch); 2e-4 and 1e-11 C halve them against 1e-4 and 1e-12 C. On typ sample 5 the figure was
+* -0.470 mV at 1e-4/1e-12 C, -0.485 at 2e-4/1e-11 C and -0.505 at 3e-5/1e-13 C; over eight
+* samples of four corners 2e-4/1e-11 C stayed within 0.16 mV of 1e-4/3e-12 C.
+.option method=gear xtrtol=7 klu reltol=2e-4 chgtol=1e-11
 .save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
 + v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 
 .control
-tran 10n 15.5u 0 20n
+tran 10n 14.5u 0 20n
 meas tran en_pre find v(xh.xchip.en) at=0.05u
 meas tran hold_pre find v(xh.xchip.hold) at=0.05u
 meas tran short_pre find v(xh.xchip.short) at=0.05u
@@ -51,9 +54,9 @@ if trdy > 10u
   echo "Error: rdy rose later than 10 us: the window is not 3.5 us or more after the release"
   quit 1
 end
-meas tran dem avg vdem from=13.5u to=15.5u
-meas tran buf avg vbuf from=13.5u to=15.5u
-meas tran vend avg vd from=13.5u to=15.5u
+meas tran dem avg vdem from=13.5u to=14.5u
+meas tran buf avg vbuf from=13.5u to=14.5u
+meas tran vend avg vd from=13.5u to=14.5u
 let vo_mv = (dem + buf)*1000
 let vo_end_mv = vend*1000
 let trdy_us = trdy*1e6

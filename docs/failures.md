@@ -126,3 +126,25 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   step, another end time, chgtol 1e-13) ran the same sample through. **Fix:** benches/ngrun.py
   runs such a transient again at chgtol 1e-13, then at ngspice's default 1e-14, keeping the
   failed log beside it. Open for the next issue: a start-up that ngspice takes at 1e-12.
+- **Symptom:** CI's sign-off run did not finish within its 120 minutes. **Cause:** each offset
+  transient took about 127 s with eight running at once, 85% of the chip's simulated time is
+  offset runs, and about 150 of a clock period's 200 time points sit in the 10 ns after its two
+  edges. **Fix:** the offset runs start at reltol 2e-4 and chgtol 1e-11 C (half the time points;
+  within 0.16 mV of the tighter setting on eight samples of four corners) and average two clock
+  periods instead of four, so they end at 14.5 us; the chip benches use the KLU solver; a run
+  that stops with "timestep too small" goes down benches/ngrun.py's ladder of tolerances.
+
+## Power-down and start-up of the plate bias (third pass)
+- **Symptom:** typ mismatch sample 5 of the offset bench: the power-down operating point failed
+  (NaN in the first iteration, then gmin and source stepping and the transient fallback), at
+  every charge tolerance. **Cause:** in power-down the plate's source and sink are both off, so
+  the plate and the preamplifier's inputs floated on their leakage; the operating point converged
+  with 10 kOhm from hp_in to vss, not with 1 GOhm. **Fix:** an NMOS switch ties hp_in to vss in
+  power-down.
+- **Symptom:** 17 of 60 offset runs at typ stopped with "timestep too small" 0.33-0.47 us after
+  en at reltol 2e-4 and chgtol 1e-11 C. **Cause:** at en the 2 mA source lifted the plate to vdd
+  while the CM OTA slewed the sink's 4 pF gate from 0 V; the preamplifier's PMOS pair sat cut off
+  and was slammed on, outputs to vdd in 25 ns, when the sink took over. **Fix:** the sink is
+  diode-connected for about 0.25 us after en (an RC from en and a switch from hp_in to sg), so it
+  takes the 2 mA at once and the loop starts near its final point. The eight failing samples
+  tried then all ran through.
