@@ -18,11 +18,11 @@ ROOT = os.getcwd()
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # transient tolerances, loosest first. Rung 0 (the offset runs): half the time points of rung 2,
 # and within 0.16 mV of reltol 1e-4 on the 8 samples compared (typ, slow_cold, fast_hot, slow_hot,
-# fast_cold). Rung 1 only moves the time steps: it ran 7 of 8 typ runs through that had stopped at
-# rung 0, at rung 0's cost. Rung 2 is the setting of the benches whose figures are ratios of two
-# runs.
+# fast_cold). Rungs 1 and 3 only move the time steps, at the cost of the rung before: rung 1 ran 7
+# of 8 typ runs through that had stopped at rung 0. Rung 2 is the setting of the benches whose
+# figures are ratios of two runs.
 LADDER = ["reltol=2e-4 chgtol=1e-11", "reltol=1.9e-4 chgtol=1e-11", "reltol=1e-4 chgtol=1e-12",
-          "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
+          "reltol=0.9e-4 chgtol=1e-12", "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
 
 
 def fail(msg):
@@ -70,11 +70,11 @@ def run(deck, tag, params, want):
     deck_text = deck_text.replace("$ROOT", ROOT)
     proc, text, log = simulate(folder, tag, deck_text)
     # A transient that ngspice stops with 'timestep too small' is made again one step further
-    # down LADDER. The stops come at random (one in eight runs or so, at any of the settings that
-    # were tried, mostly inside the start-up of the plate's CM loop, the preamplifier and the PGA
-    # in the first half microsecond after en), and any small change of the time steps clears them.
-    # A deck names its first rung in its .option line; each failed log stays beside the run as
-    # NAME.rungN.log.
+    # down LADDER; each failed log stays beside the run as NAME.rungN.log. In the CI run of
+    # 2026-12-20 (06:21) 90 of the 300 offset transients stopped at rung 0, 71 of them within
+    # 2 us (in the two runs looked at, the start-up of the PGA's second stage), most at the cold
+    # corners (slow_cold 36 of 60, fast_cold 34 of 60, typ 11, fast_hot 7, slow_hot 2). A deck
+    # names its first rung in its .option line.
     rung = next((i for i, r in enumerate(LADDER) if f" {r}" in deck_text), None)
     while "Timestep too small" in text and rung is not None and rung + 1 < len(LADDER):
         os.replace(log, log[:-4] + f".rung{rung}.log")

@@ -131,8 +131,15 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   offset runs, and about 150 of a clock period's 200 time points sit in the 10 ns after its two
   edges. **Fix:** the offset runs start at reltol 2e-4 and chgtol 1e-11 C (half the time points;
   within 0.16 mV of the tighter setting on eight samples of four corners) and average two clock
-  periods instead of four, so they end at 14.5 us; the chip benches use the KLU solver; a run
-  that stops with "timestep too small" goes down benches/ngrun.py's ladder of tolerances.
+  periods instead of four, so they end at 14.5 us; a run that stops with "timestep too small"
+  goes down benches/ngrun.py's ladder of tolerances.
+- **Symptom:** in the CI run of 2026-12-20 (06:21), fast_cold mismatch sample 16 of the offset
+  bench failed its power-down operating point at every rung from reltol 1e-4 down ("KLU Matrix
+  is SINGULAR" at the PGA's AC-link resistor, then gmin and source stepping failed). **Cause:**
+  the KLU solver, tried for speed, handles the first iterations' singular matrices worse than
+  ngspice's default solver, which found the same operating point in 2.5 s. **Fix:** KLU dropped.
+  The same sample still stopped at 1.1 us at reltol 2e-4 and at 14 us at 1e-4: open, with the
+  PGA's start-up.
 
 ## Power-down and start-up of the plate bias (third pass)
 - **Symptom:** typ mismatch sample 5 of the offset bench: the power-down operating point failed
