@@ -16,13 +16,16 @@ import sys
 
 ROOT = os.getcwd()
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-# transient tolerances, loosest first. Rung 0 (the offset runs): half the time points of rung 2,
-# and within 0.16 mV of reltol 1e-4 on the 8 samples compared (typ, slow_cold, fast_hot, slow_hot,
-# fast_cold). Rungs 1 and 3 only move the time steps, at the cost of the rung before: rung 1 ran 7
-# of 8 typ runs through that had stopped at rung 0. Rung 2 is the setting of the benches whose
-# figures are ratios of two runs.
-LADDER = ["reltol=2e-4 chgtol=1e-11", "reltol=1.9e-4 chgtol=1e-11", "reltol=1e-4 chgtol=1e-12",
-          "reltol=0.9e-4 chgtol=1e-12", "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
+# solver and transient tolerances, loosest first. Rung 0 (the offset runs): half the time points
+# of rung 2, and within 0.16 mV of reltol 1e-4 on the 8 samples compared (typ, slow_cold, fast_hot,
+# slow_hot, fast_cold). Rungs 1 and 4 only move the time steps, at the cost of the rung before:
+# rung 1 ran 7 of 8 typ runs through that had stopped at rung 0. Rung 2 is the setting of the
+# benches whose figures are ratios of two runs. KLU took 30% off an offset sample against the
+# default solver, but on fast_cold sample 16 it failed the operating point at reltol 1e-4
+# ('KLU Matrix is SINGULAR'), which the default solver found in 2.5 s: rung 3 and below use it.
+LADDER = ["klu reltol=2e-4 chgtol=1e-11", "klu reltol=1.9e-4 chgtol=1e-11",
+          "klu reltol=1e-4 chgtol=1e-12", "reltol=1e-4 chgtol=1e-12", "reltol=0.9e-4 chgtol=1e-12",
+          "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
 
 
 def fail(msg):

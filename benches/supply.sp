@@ -15,7 +15,7 @@ xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd=1u code=7
 * time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
 * default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
 * edge; 1e-12 C leaves the step to reltol on every node that carries signal charge
-.option method=gear xtrtol=7 reltol=1e-4 chgtol=1e-12
+.option method=gear xtrtol=7 klu reltol=1e-4 chgtol=1e-12
 .save v(bvdd) i(vdd) v(rdy)
 
 .control

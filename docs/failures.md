@@ -137,9 +137,10 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   bench failed its power-down operating point at every rung from reltol 1e-4 down ("KLU Matrix
   is SINGULAR" at the PGA's AC-link resistor, then gmin and source stepping failed). **Cause:**
   the KLU solver, tried for speed, handles the first iterations' singular matrices worse than
-  ngspice's default solver, which found the same operating point in 2.5 s. **Fix:** KLU dropped.
-  The same sample still stopped at 1.1 us at reltol 2e-4 and at 14 us at 1e-4: open, with the
-  PGA's start-up.
+  ngspice's default solver, which found the same operating point in 2.5 s. **Fix:** KLU is kept
+  for its speed (30% off an offset sample) on the first three rungs of benches/ngrun.py's ladder,
+  and the rungs below use the default solver. With the default solver the same sample still
+  stopped at 1.1 us at reltol 2e-4 and at 14 us at 1e-4: open, with the PGA's start-up.
 
 ## Power-down and start-up of the plate bias (third pass)
 - **Symptom:** typ mismatch sample 5 of the offset bench: the power-down operating point failed
