@@ -14,6 +14,7 @@ Prints fs_v (run 1), fs_phase_err_pct, tlead_best_ns (the lead of the largest ou
 lead_loss_db (what the bench's t_lead loses against it).
 """
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -39,9 +40,15 @@ def lead_sweep(path, t_lead_ns):
     return best, loss
 
 
-r1 = run("benches/fullscale.sp", "release_a", {"t_rel": "2u"}, ["fs_v", "t_lead_ns", "trdy_us"])
-best, loss = lead_sweep(os.path.join(os.environ["SIGNOFF_DIR"], "lead_wave.txt"), r1["t_lead_ns"])
-r2 = run("benches/fullscale.sp", "release_b", {"t_rel": "2.3u"}, ["fs_v"])
+# the two releases run at once: each is a 46 us transient, and at the cold corners a rerun down
+# ngrun's ladder made them the longest bench of the sign-off run
+with ThreadPoolExecutor(2) as pool:
+    job1 = pool.submit(run, "benches/fullscale.sp", "release_a", {"t_rel": "2u"},
+                       ["fs_v", "t_lead_ns", "trdy_us"])
+    job2 = pool.submit(run, "benches/fullscale.sp", "release_b", {"t_rel": "2.3u"}, ["fs_v"])
+    r1, r2 = job1.result(), job2.result()
+best, loss = lead_sweep(os.path.join(os.environ["SIGNOFF_DIR"], "release_a.wave.txt"),
+                        r1["t_lead_ns"])
 print(f"fs_v = {r1['fs_v']:.5g}")
 print(f"fs_phase_err_pct = {100 * (r2['fs_v'] - r1['fs_v']) / r1['fs_v']:.4g}")
 print(f"tlead_best_ns = {best:.0f}")

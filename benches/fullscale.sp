@@ -45,6 +45,6 @@ echo "t_lead_ns = $&tl"
 * PGA output and ph, for the lead sweep
 let vpga = v(xh.xchip.pga_p)-v(xh.xchip.pga_n)
 let phv = v(xh.xchip.ph)
-wrdata lead_wave.txt vpga phv
+wrdata $TAG.wave.txt vpga phv
 .endc
 .end

@@ -70,7 +70,9 @@ def run(deck, tag, params, want):
         else:
             inlined.append(line)
     deck_text = "\n".join([title, header, cells] + inlined) + "\n"
-    deck_text = deck_text.replace("$ROOT", ROOT)
+    # $TAG: the run's own name, for a file that the deck writes (two runs of one bench may run
+    # at once)
+    deck_text = deck_text.replace("$ROOT", ROOT).replace("$TAG", tag)
     proc, text, log = simulate(folder, tag, deck_text)
     # A transient that ngspice stops with 'timestep too small' is made again one step further
     # down LADDER; each failed log stays beside the run as NAME.rungN.log. In the CI run of

@@ -34,18 +34,21 @@ not met yet stands in `signoff/pending` with its reason and figure.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| full scale at typ, code 7 (project) | 0.95-1.05 V | 1.015 V with 52 us runs, 1.024 V with 40 us runs (best lead 7 ns, the stated t_lead) | `signoff sim signoff/nashrx.toml fullscale --corner typ`, 2026-12-19 |
-| full scale, every corner (project) | 0.8-1.25 V | slow_hot 0.874 V (46 us runs); fast_hot 0.774 V: **pending** | `signoff sim ... fullscale --corner slow_hot / fast_hot` |
-| release phase (project, D1) | +-0.5% | typ -0.011% (52 us runs, before the full-scale trim), +0.16% (40 us runs); slow_hot +0.16% (46 us runs) | `signoff sim ... fullscale --corner typ / slow_hot` |
-| output offset, code 7, 3 sigma, either sign | +-5 mV | 3 sigma about the mean -2.65..+2.40 mV typ, -2.41..+2.29 slow_hot, -2.48..+2.19 slow_cold, -2.65..+2.30 fast_hot (19-28 samples each; fast_cold not reached) | first CI run on a clean clone, stopped after 121 of 150 samples (docs/review.md, D10) |
-| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; extracted is the next issue) | `signoff sim ... noise --corner slow_hot` |
-| PGA dB-nonlinearity | 1 dB | 0.033 dB typ, at most 0.15 dB at the corners | `signoff sim ... pga --corner C` (PGA owner's runs) |
-| wake to 1% | 50 us | 36.3 us typ, 42.3 us slow_hot, 31.8 us fast_cold | `signoff sim ... wake --corner C` |
-| power-down current, fast_hot, clk running | 1 uA | 0.058 uA | `signoff sim ... pd --corner fast_hot` |
-| active current, typ | 8 mA | 6.01 mA | `signoff sim ... supply --corner typ` |
-| preamplifier gain in circuit (project) | 38.5-42 dB | 39.48 dB typ; fast_hot 37.89 dB: **pending** | `signoff sim ... preamp --corner C` |
-| cross-coupled loop gain (project, D3) | at most 0.6 | 0.32-0.38 over the corners | `signoff sim ... preamp --corner C` |
+| full scale at typ, code 7 (project) | 0.95-1.05 V | 1.015 V (best lead 7 ns, the stated t_lead) | the CI run |
+| full scale, every corner (project) | 0.8-1.25 V | 0.874 V slow_hot, 1.154 V slow_cold, 1.093 V fast_cold; fast_hot 0.773 V: **pending** | the CI run |
+| release phase (project, D1) | +-0.5% | -0.015..+0.147% over the five corners | the CI run |
+| output offset, code 7, 3 sigma, either sign | +-5 mV | 3 sigma about the mean within -1.81..+1.69 mV at every corner (30 samples each; the 2 mV stretch rows are met too) | the CI run |
+| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; extracted is the next issue) | the CI run |
+| PGA dB-nonlinearity | 1 dB | 0.033 dB typ, at most 0.150 dB at the corners | the CI run |
+| wake to 1% | 50 us | 37.0 us typ, 42.6 us slow_hot, 31.8 us fast_cold | the CI run |
+| power-down current, fast_hot, clk running | 1 uA | 0.065 uA | the CI run |
+| active current, typ | 8 mA | 6.02 mA | the CI run |
+| preamplifier gain in circuit (project) | 38.5-42 dB | 39.48 dB typ, 38.92-40.33 dB at four corners; fast_hot 37.89 dB, and 37.14-38.07 dB over its 30 samples: **pending** | the CI run |
+| cross-coupled loop gain (project, D3) | at most 0.6 | 0.32-0.38 over the corners | the CI run |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built (third issue): **pending** | |
+
+"The CI run" is `bash .ci/run` on a clean clone of commit 681cf04, 2026-12-20 08:07-09:20 on
+8 cores: 72 minutes, SIGNOFF OPEN (docs/review.md, D10).
 
 The sign-off run's own figures for every row and corner are in build/signoff/nashrx/report.json
 after `make test`; CI prints them.
@@ -56,7 +59,7 @@ On a fresh machine of this kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT
 Icarus Verilog and `signoff` installed), from the project's folder:
 
     bash .ci/run          # set up: installs what the tests use (Debian packages, numpy), then runs make test
-    make test             # test again: the sign-off run, about 110 minutes on 8 cores
+    make test             # test again: the sign-off run, about 75 minutes on 8 cores
 
 `make test` is the sign-off run, `signoff run signoff/nashrx.toml`. The project needs
 `signoff`, the machine's sign-off command: its last line decides, and only `SIGNOFF PASS` is
