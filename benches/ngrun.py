@@ -17,8 +17,9 @@ import sys
 ROOT = os.getcwd()
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # solver and transient tolerances, loosest first. Rung 0 (the offset runs): half the time points
-# of rung 2, and within 0.16 mV of reltol 1e-4 on the 8 samples compared (typ, slow_cold, fast_hot,
-# slow_hot, fast_cold). Rungs 1 and 4 only move the time steps, at the cost of the rung before:
+# of rung 2, and within 0.15 mV of reltol 1e-4 (chgtol 3e-12 C) on the six samples of four corners
+# where both ran through (typ, slow_cold, fast_hot, slow_hot; first cut, before the plate's
+# start-up switch). Rungs 1 and 4 only move the time steps, at the cost of the rung before:
 # rung 1 ran 7 of 8 typ runs through that had stopped at rung 0. Rung 2 is the setting of the
 # benches whose figures are ratios of two runs. KLU took 30% off an offset sample against the
 # default solver, but on fast_cold sample 16 it failed the operating point at reltol 1e-4
@@ -81,7 +82,9 @@ def run(deck, tag, params, want):
     # corners (slow_cold 36 of 60, fast_cold 34 of 60, typ 11, fast_hot 7, slow_hot 2). A deck
     # names its first rung in its .option line.
     rung = next((i for i, r in enumerate(LADDER) if f" {r}" in deck_text), None)
-    while "Timestep too small" in text and rung is not None and rung + 1 < len(LADDER):
+    if rung is None:
+        fail(f"{deck}: its .option line names no rung of LADDER, so a stopped run could not be rerun")
+    while "Timestep too small" in text and rung + 1 < len(LADDER):
         os.replace(log, log[:-4] + f".rung{rung}.log")
         deck_text = deck_text.replace(f" {LADDER[rung]}", f" {LADDER[rung + 1]}")
         rung += 1

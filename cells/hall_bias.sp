@@ -5,7 +5,8 @@
 * vref = iref x 100 kOhm (rppd, so vref moves with the resistor corner like the spec allows).
 * ib_pre, ib_pga: beta multiplier (rppd Rb, K = 4) with start-up, 10 uA each at typ, so gm x R of the
 * preamp and PGA holds over corners. ib_aaf: plain NMOS mirror of iref, 10 uA.
-* Power-down (en=0, enb=1): every PMOS gate line pulled to vdd, every NMOS gate line to vss.
+* Power-down (en=0, enb=1): every PMOS gate line pulled to vdd, every NMOS gate line to vss, the
+* plate (hp_in) to vss.
 .subckt hall_bias vdd vss en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf
 
 * ---- reference from iref ----
@@ -36,7 +37,7 @@ XMld  da enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: mirror gate to v
 XMsd  sg enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: sink gate to vss
 XCc   sg vss cap_cmim w=52u l=52u                         ; 4 pF dominant pole at the OTA output (sink gate): 1 pF oscillated at slow_cold (4-5 us period); settles in 1.6 us at every corner
 XMsk  hp_in sg vss vss sg13_hv_nmos w=120u l=0.45u ng=12  ; sink: 2 mA with Vds down to 0.15 V (triode) at Vgs about 1.5 V
-XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u           ; pd: ties the plate to vss; with source and sink off it floated on their leakage, and the pd operating point of some mismatch samples did not converge
+XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u           ; pd: ties the plate to vss (minimum size: it carries only the off source's leakage); with source and sink off it floated on their leakage, and the pd operating point of some mismatch samples did not converge
 * start-up: for about 0.25 us after en the sink is diode-connected (hp_in to sg), so it takes the
 * source's 2 mA at once and sg starts the OTA's loop near its final value. Without it the plate
 * rose to vdd while the OTA slewed the 4 pF of sg (0.3 us), the preamplifier's PMOS pair was cut
@@ -44,8 +45,8 @@ XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u           ; pd: ties the plate
 * stopped with 'timestep too small' in 17 of 60 offset runs at typ (reltol 2e-4)
 XRsu  en yc vss rppd w=0.5u l=385u                        ; 200 kOhm
 XCsu  yc vss cap_cmim w=36.5u l=36.5u                     ; 2 pF: RC 0.4 us, the inverter trips at about 0.6 RC
-XMyp  ys yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and while en is young
-XMyn  ys yc vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMyp  ys yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and while en is young; minimum inverter, it drives only XMsw's gate
+XMyn  ys yc vss vss sg13_hv_nmos w=0.5u l=0.45u           ; weaker than XMyp, which puts the trip point near vdd/2 as in the PGA's start-up
 XMsw  hp_in ys sg vss sg13_hv_nmos w=4u l=0.45u           ; diode-connects the sink; a few kOhm against the OTA's 20 uA
 
 * ---- beta multiplier, 10 uA, gm of XMb1 = 2(1-1/sqrt(K))/Rb in strong inversion ----

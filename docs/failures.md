@@ -130,7 +130,7 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   transient took about 127 s with eight running at once, 85% of the chip's simulated time is
   offset runs, and about 150 of a clock period's 200 time points sit in the 10 ns after its two
   edges. **Fix:** the offset runs start at reltol 2e-4 and chgtol 1e-11 C (half the time points;
-  within 0.16 mV of the tighter setting on eight samples of four corners) and average two clock
+  within 0.15 mV of reltol 1e-4 on six samples of four corners) and average two clock
   periods instead of four, so they end at 14.5 us; a run that stops with "timestep too small"
   goes down benches/ngrun.py's ladder of tolerances.
 - **Symptom:** in the CI run of 2026-12-20 (06:21), fast_cold mismatch sample 16 of the offset

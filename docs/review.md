@@ -49,7 +49,7 @@ error over two clock periods rather than by waiting the 26-33 us that the AAF ne
 - What changed (benches/offset.sp, benches/ngrun.py): the offset runs start at reltol 2e-4 and
   chgtol 1e-11 C with the KLU solver (half the time points of reltol 1e-4 and 1e-12 C; on typ
   sample 5 the figure was -0.485 mV against -0.470 mV at 1e-4/1e-12 C and -0.505 mV at
-  3e-5/1e-13 C; over eight samples of four corners within 0.16 mV of 1e-4/3e-12 C); they average
+  3e-5/1e-13 C; on six samples of four corners within 0.15 mV of 1e-4/3e-12 C); they average
   two clock periods, not four, and end at 14.5 us; a run that stops with "timestep too small"
   goes down a ladder of tolerances and solvers. Samples and corners are not cut.
 - The CI run (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20 08:07-09:20): 72 minutes
