@@ -15,6 +15,10 @@
 * typ (design review D5), found by the 1 ns sweep of the fullscale bench and used unchanged at
 * every corner and in the model.
 .param t_lead = 7n
+
+* trtol back to its default of 7 (XSPICE cuts it to 1); chgtol 1e-12 C, because the default
+* 1e-14 C crowds the time steps on the logic's femtofarad nodes
+.option method=gear xtrtol=7 klu reltol=1e-4 chgtol=1e-12
 .subckt harness bvdd bvddl outp outn rdy fld vos=0 bfs=1.25m tlead={t_lead} tclk=200n tpd=2u code=7
 xbw bvdd bvddl cvdd cvss cvddl bondwires
 xchip cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref clk pd c2 c1 c0 rdy outp outn nashrx
