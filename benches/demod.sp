@@ -1,8 +1,9 @@
-* demod bench: break-before-make gap, duty error and clock watch
+* demod bench: break-before-make gap, DC pass-through and clock watch
 * ph and ck as the level shifters drive them (3.3 V swing, 0.5 ns edges, 1 kOhm); the inputs
-* through the PGA's 5 kOhm output legs at its 1.9 V CM with 100 mV of DC differential, whose
-* demodulated mean is the duty error; the outputs into the real AAF (its 10 uA from a bench
-* source). The clock stops at 4.2 us and returns at 7.2 us.
+* through the PGA's 5 kOhm output legs at its 1.9 V CM with 100 mV of DC differential, of which
+* an ideal chopper passes nothing: dc_pass_pct holds duty error and signal-dependent charge
+* injection (the PGA's output offset reaches the output through it). The outputs go into the
+* real AAF (its 10 uA from a bench source). The clock stops at 4.2 us and returns at 7.2 us.
 .include cells/demod.sp
 .include cells/aaf.sp
 
@@ -41,11 +42,11 @@ meas tran t_restart when v(stopped)={vdd/2} fall=1 from=7.2u
 let gap1 = (t_x_rise - t_s_fall)*1e9
 let gap2 = (t_s_rise - t_x_fall)*1e9
 let gap_min_ns = min(gap1, gap2)
-let duty_err_pct = 100*dmean/0.1
+let dc_pass_pct = 100*dmean/0.1
 let stop_detect_us = (t_stopped - 4.2u)*1e6
 let restart_us = (t_restart - 7.2u)*1e6
 echo "gap_min_ns = $&gap_min_ns"
-echo "duty_err_pct = $&duty_err_pct"
+echo "dc_pass_pct = $&dc_pass_pct"
 echo "stop_detect_us = $&stop_detect_us"
 echo "restart_us = $&restart_us"
 .endc

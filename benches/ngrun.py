@@ -69,7 +69,8 @@ def run(deck, tag, params, want):
     deck_text = deck_text.replace("$ROOT", ROOT).replace("$TAG", tag)
     # ngspice lowercases the netlist, sim_args too: the top level names the compiled sequencer
     # by a bare lowercase name, which is copied into the run folder
-    shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
+    if os.path.basename(SEQ) in deck_text:
+        shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
     proc, text, log = simulate(folder, tag, deck_text)
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
