@@ -29,20 +29,6 @@ itn 0 outn dc 0 ac -1
 .control
 op
 let vo_p = v(outp)
-let dbg_vdss_pair = @n.xp.xm1.nsg13_hv_pmos[vdss]
-let dbg_vdss_cas = @n.xp.xmc1.nsg13_hv_pmos[vdss]
-let dbg_tail = v(xp.tail)
-let dbg_dn = v(xp.dn)
-let dbg_cg = v(xp.cg)
-let dbg_out = v(outn)
-let dbg_in = v(hp_sp)
-echo "dbg_vdss_pair = $&dbg_vdss_pair"
-echo "dbg_vdss_cas = $&dbg_vdss_cas"
-echo "dbg_tail = $&dbg_tail"
-echo "dbg_dn = $&dbg_dn"
-echo "dbg_cg = $&dbg_cg"
-echo "dbg_out = $&dbg_out"
-echo "dbg_in = $&dbg_in"
 
 * drain margins, Vds - Vdsat
 let m_pair1 = v(xp.tail)-v(xp.dn) - @n.xp.xm1.nsg13_hv_pmos[vdss]
@@ -84,6 +70,12 @@ let id_bl_ua = 1e6*@n.xp.xmbl1.nsg13_hv_nmos[ids]
 let gm_bl_ms = 1e3*@n.xp.xmbl1.nsg13_hv_nmos[gm]
 let id_x_ua = 1e6*@n.xp.xmx1.nsg13_hv_nmos[ids]
 
+* constant-gm core: gm of XMa times Rk, and the pair's gm against it (both hold if the core tracks)
+let rk = abs((v(vddp)-v(xp.sk))/@n.xp.xmk.nsg13_hv_pmos[ids])
+let gm_rk = @n.xp.xma.nsg13_hv_pmos[gm]*rk
+let gm_pair_rk = @n.xp.xm1.nsg13_hv_pmos[gm]*rk
+let id_core_ua = 1e6*abs(@n.xp.xma.nsg13_hv_pmos[ids])
+
 * cross-coupled pair: DM transconductance 1/(Rs + 1/gm), Rs from the operating point (rppd is linear)
 let gx1 = 1/(v(xp.sx1)/@n.xp.xmx1.nsg13_hv_nmos[ids] + 1/@n.xp.xmx1.nsg13_hv_nmos[gm])
 let gx2 = 1/(v(xp.sx2)/@n.xp.xmx2.nsg13_hv_nmos[ids] + 1/@n.xp.xmx2.nsg13_hv_nmos[gm])
@@ -106,6 +98,9 @@ echo "g_pair_us = $&op1.g_pair_us"
 echo "g_bl_us = $&op1.g_bl_us"
 echo "gds_tail_us = $&op1.gds_tail_us"
 echo "gm_pair_ms = $&op1.gm_pair_ms"
+echo "gm_rk = $&op1.gm_rk"
+echo "gm_pair_rk = $&op1.gm_pair_rk"
+echo "id_core_ua = $&op1.id_core_ua"
 echo "gm_bl_ms = $&op1.gm_bl_ms"
 echo "id_tail_ma = $&op1.id_tail_ma"
 echo "id_bl_ua = $&op1.id_bl_ua"
