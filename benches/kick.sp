@@ -60,6 +60,10 @@ meas tran vpre_neg find vd at=7.95u
 meas tran vmin_neg min vd from=8u to=8.5u
 meas tran vpost_neg find vd at=10.05u
 
+* differential DC before the kicks: a pair that latched at start-up sits near 1.3 V and shrugs
+* off a small kick, so the DC and not the recovery shows it
+let kick_vdc_mv = 1e3*vpre_pos
+
 * peak of each kick, and the distance from the pre-kick value 2 us after its end
 let kick_peak_pos_mv = 1e3*(vmax_pos - vpre_pos)
 let kick_peak_neg_mv = 1e3*(vpre_neg - vmin_neg)
@@ -69,6 +73,7 @@ let kick_peak_mv = min(kick_peak_pos_mv, kick_peak_neg_mv)
 let kick_dev_mv = max(kick_dev_pos_mv, kick_dev_neg_mv)
 echo "kick_peak_mv = $&kick_peak_mv"
 echo "kick_dev_mv = $&kick_dev_mv"
+echo "kick_vdc_mv = $&kick_vdc_mv"
 echo "kick_peak_pos_mv = $&kick_peak_pos_mv"
 echo "kick_peak_neg_mv = $&kick_peak_neg_mv"
 echo "kick_dev_pos_mv = $&kick_dev_pos_mv"
