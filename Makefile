@@ -38,11 +38,15 @@ crossed:
 	  echo "A bench whose figures are missing below did not run through; its log is build/crossed.log."; echo; \
 	  cat build/crossed/spec/table.md; echo; echo '```'; grep -v '^Not a sign-off' build/crossed.log; echo '```'; } > doc/crossed.md
 
-# the sign-off run: its last line decides (only SIGNOFF PASS is signed off)
+# the sign-off run: the crossings, then the chip's configuration, whose last line decides (only
+# SIGNOFF PASS is signed off)
 test: rtl
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
-	signoff run $(CONF)
+	@status=0; \
+	signoff run signoff/crossed.toml || status=1; \
+	signoff run $(CONF) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
