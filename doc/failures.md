@@ -156,3 +156,27 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   diode-connected for about 0.25 us after en (an RC from en and a switch from hp_in to sg), so it
   takes the 2 mA at once and the loop starts near its final point. The eight failing samples
   tried then all ran through.
+
+## Preamplifier, gain from resistor ratios (fourth pass)
+- **Symptom:** the gain still spread 1.5 dB over the corners (38.74-40.26 dB, the hot corners
+  0.85 dB low) once the MOS output conductance was under 20% of the load. **Cause:** ib_pre comes
+  from hall_bias's NMOS constant-gm cell in strong inversion, which does not hold the gm of a PMOS
+  pair in moderate inversion (gm/Id 11 cold, 7.5 hot). **Fix:** a local PMOS constant-gm core at
+  the pair's density and length sets the tail; ib_pre only starts it. Spread 0.46 dB.
+- **Symptom:** about 0.2 dB of gain between vdd 3.0 and 3.6 V. **Cause:** ib_pre itself rises
+  about 8%/V inside hall_bias; a cascode on the preamp's ib pin starved the preamp at slow_cold
+  3.0 V (0.11 mA). **Fix:** the local core, 0.1 dB at most.
+- **Symptom:** 70 mV of pair drain margin behind the new PMOS cascodes. **Cause:** the replica's
+  body effect differs from the cascode's, whose Vsg came out 0.1 V larger. **Fix:** the cascode
+  gate resistor 40 to 56 kOhm.
+- **Symptom:** cascode margin 58-111 mV at fast_hot and ss_bcs_hot. **Cause:** the output CM
+  (one bleeder Vgs) at 1.3-1.38 V. **Fix:** bleeders W/L 30 to 70, pair 800 to 1200 um.
+- **Symptom:** 29-34 dB at the hot bcs crossings with the pair's bulk on its source. **Cause:** the
+  tail fell 0.3 V and squeezed the cascodes. **Fix:** bulk back on vdd.
+- **Symptom:** the outputs slammed to 2.87 V for 0.5 us after en at slow_cold, and the kick
+  transient stopped with "timestep too small". **Cause:** 15 pF of bleeder gate charged through
+  100 kOhm while the tail was already on. **Fix:** bleeders 280u/4u and 50 kOhm CM sense:
+  overshoot 0.27 V, and the run goes through at its one setting.
+- **Symptom:** a scratch copy with Rs cut to 2 kOhm latched at start-up, yet passed the kick's
+  recovery figure. **Cause:** a latched pair does not move under the kick either. **Fix:** bench
+  kick also prints the differential DC before the kicks (kick_vdc_mv, 1266 mV when latched).
