@@ -4,28 +4,28 @@
 * vddl inverters; the first is the sequencer's whole load
 XMi1n inb in  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum load on the sequencer
 XMi1p inb in  vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ 2x for hole mobility
-XMi2n ind inb vss  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives XMna's 8u gate
-XMi2p ind inb vddl vddl sg13_lv_pmos w=2u   l=0.13u
+XMi2n ind inb vss  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives XMna's 10u gate
+XMi2p ind inb vddl vddl sg13_lv_pmos w=1.5u l=0.13u   $ under 2x: delays out's rise toward its fall
 
-* latch pull-downs: 1.08 V of gate drive at ss -40 C gives 33 uA/um, so 8u sinks 4x what the
-* long-L PMOS sources with 3.6 V of gate drive
-XMna a ind vss vss sg13_hv_nmos w=8u l=0.45u
-XMnb b inb vss vss sg13_hv_nmos w=8u l=0.45u
+* latch pull-downs: 1.08 V of gate drive at ss -40 C gives 33 uA/um, so 10u sinks about 2.5x what
+* the long-L PMOS sources with 3.6 V of gate drive
+XMna a ind vss vss sg13_hv_nmos w=10u l=0.45u
+XMnb b inb vss vss sg13_hv_nmos w=10u l=0.45u
 
-* cross-coupled PMOS, long L to lose to the pull-downs
-XMpa a b vdd vdd sg13_hv_pmos w=1u l=1u
-XMpb b a vdd vdd sg13_hv_pmos w=1u l=1u
+* cross-coupled PMOS: long L to lose to the pull-downs, and no longer, as a's rise sets out's fall
+XMpa a b vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMpb b a vdd vdd sg13_hv_pmos w=1u l=0.8u
 
 * At -40 C the PMOS leak only a few nA while vdd ramps, so the latch follows its capacitances:
 * Ca ties a to vdd so that a rises ahead of b with vddl absent
-XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF, about half of a's own
+XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF; 1.5 fF still sets the default
 
 * vddl-absent default: XMkb pulls b low once a is high, through XMsb, which conducts only while
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
-* flips with no fight from XMkb; with vddl at 0 it takes b down to about 0.8 V
+* flips with no fight from XMkb; with vddl at 0 it takes b down to a PMOS threshold
 XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vdd ramps
 XMsb m  vddl b   b   sg13_hv_pmos w=2u   l=0.45u   $ same strength as XMkb
-XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: finishes b from 0.8 V to 0
+XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
 
 * output inverters: a phase inverter or a few enable gates, and their route (tens of fF)
 XMoan out  a vss vss sg13_hv_nmos w=0.6u l=0.45u
