@@ -24,7 +24,7 @@ XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF; 1.5 fF still sets the
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
 * flips with no fight from XMkb; with vddl at 0 it takes b down to a PMOS threshold
 XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vdd ramps
-XMsb m  vddl b   b   sg13_hv_pmos w=2u   l=0.45u   $ same strength as XMkb
+XMsb m  vddl b   b   sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
 XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
 
 * output inverters: a phase inverter or a few enable gates, and their route (tens of fF)
