@@ -5,7 +5,7 @@
 XMi1n inb in  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum load on the sequencer
 XMi1p inb in  vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ 2x for hole mobility
 XMi2n ind inb vss  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives XMna's 10u gate
-XMi2p ind inb vddl vddl sg13_lv_pmos w=1.5u l=0.13u   $ under 2x: delays out's rise toward its fall
+XMi2p ind inb vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ as wide as its NMOS: delays out's rise toward its fall
 
 * latch pull-downs: 1.08 V of gate drive at ss -40 C gives 33 uA/um, so 10u sinks about 2.5x what
 * the long-L PMOS sources with 3.6 V of gate drive
@@ -18,7 +18,7 @@ XMpb b a vdd vdd sg13_hv_pmos w=1u l=0.8u
 
 * At -40 C the PMOS leak only a few nA while vdd ramps, so the latch follows its capacitances:
 * Ca ties a to vdd so that a rises ahead of b with vddl absent
-XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF; 1.5 fF still sets the default
+XCa a vdd cap_cmim w=1.8u l=1.8u                  $ 5 fF; 2.2 fF still sets the default
 
 * vddl-absent default: XMkb pulls b low once a is high, through XMsb, which conducts only while
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
@@ -27,11 +27,12 @@ XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vd
 XMsb m  vddl b   b   sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
 XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
 
-* output inverters: a phase inverter or a few enable gates, and their route (tens of fF)
-XMoan out  a vss vss sg13_hv_nmos w=0.6u l=0.45u
-XMoap out  a vdd vdd sg13_hv_pmos w=1.5u l=0.4u    $ 2.5x for equal edges
-XMobn outb b vss vss sg13_hv_nmos w=0.6u l=0.45u
-XMobp outb b vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+* output inverters: a phase inverter or the enables of four blocks, and their route. The NMOS
+* is near the PMOS in width, so the threshold sits low and out falls early on a's slow rise
+XMoan out  a vss vss sg13_hv_nmos w=2u   l=0.45u
+XMoap out  a vdd vdd sg13_hv_pmos w=2.5u l=0.4u    $ keep: a slower en edge stalled the chip's wake at slow_cold
+XMobn outb b vss vss sg13_hv_nmos w=2u   l=0.45u
+XMobp outb b vdd vdd sg13_hv_pmos w=2.5u l=0.4u
 
 * wire loads
 Cw_in   in   vss 2f      $ wire load, 20 um inside the cell
