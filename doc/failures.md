@@ -180,3 +180,26 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
 - **Symptom:** a scratch copy with Rs cut to 2 kOhm latched at start-up, yet passed the kick's
   recovery figure. **Cause:** a latched pair does not move under the kick either. **Fix:** bench
   kick also prints the differential DC before the kicks (kick_vdc_mv, 1266 mV when latched).
+
+## Level shifter at the crossings
+- **Symptom:** at ss, -40 C, vdd 3.6 V and vddl 1.08 V the level shifter never switched: a swung
+  from 3.6 to 2.0 V and b stayed at 0. **Cause:** the 4u pull-down with 1.08 V of gate drive
+  (131 uA) only matched the 1u/0.8u latch PMOS with 3.6 V of drive, and the strong vddl-absent
+  pull-down on b, gated by a, held b low until a reached an NMOS threshold. **Fix:** 10u
+  pull-downs, and the vddl-absent pull-down behind an hv PMOS whose gate is vddl, so it conducts
+  only while b is above vddl by a threshold, with a weak keeper after it.
+- **Symptom:** after that fix, with equal latch PMOS, out rose to 2.2 V during the vdd ramp with
+  vddl at 0 at ss, -40 C, 3.6 V. **Cause:** at -40 C the PMOS leak only nA while vdd ramps, so
+  the latch follows its capacitances, and a carries more of them. **Fix:** 5 fF of MIM from a to
+  vdd.
+- **Symptom:** skew -1.5 ns at ff, 105 C, 3.0 V with 1.5u-long latch PMOS. **Cause:** out's fall
+  waits on a's slow rise. **Fix:** 0.8u PMOS, a low output-inverter threshold, less load on a and
+  a slower second vddl inverter: -0.27 to -0.68 ns over the corners and crossings.
+
+## Demodulator
+- **Symptom:** the nominal offset transient at typ stopped with "timestep too small" at 14.457 us,
+  6 ns after a clock edge, at its one tolerance setting; the nodes that jumped by volts between
+  the last steps were the clock watch's edge detector (ckd, ckdb) and the switch drivers, with
+  their gate-resistance nodes. **Cause:** minimum inverters driving a few fF make edges of tens
+  of ps, stiff beside the PSP gate-resistance nodes. **Fix:** the demodulator's routed nets carry
+  their estimated wire loads (4-6 fF); the same run then went through.
