@@ -21,25 +21,31 @@ XMZK2a k2a enb vss vss sg13_hv_nmos w=1u l=0.45u        $ stage-2 cascode source
 XMZK2b k2b enb vss vss sg13_hv_nmos w=1u l=0.45u
 XMZS2a s2a enb vss vss sg13_hv_nmos w=1u l=0.45u        $ stage-2 tails and taps
 XMZS2b s2b enb vss vss sg13_hv_nmos w=1u l=0.45u
+XMZSB sb enb vss vss sg13_hv_nmos w=1u l=0.45u          $ replica sources
+XMZSF sf enb vss vss sg13_hv_nmos w=1u l=0.45u
+XMZST st enb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * bias from ib (10 uA sunk by hall_bias)
-XMP0 ib ib vdd vdd sg13_hv_pmos w=8u l=1u               $ ib diode; L=1u for mirror accuracy
-XMP1 nb ib vdd vdd sg13_hv_pmos w=8u l=1u               $ 10 uA
+XMP0 ib ib vdd vdd sg13_hv_pmos w=16u l=2u              $ ib diode, unit 16u/2u per 10 uA: L=2u so the copies ignore vdd
+XMP1 nb ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA
 XMN0 nb nb vss vss sg13_hv_nmos w=4u l=1u               $ stage-1 tail unit, 4u/1u per 10 uA
-XMNB pb1 nb vss vss sg13_hv_nmos w=4u l=1u              $ 10 uA: the stage-1 PMOS follow the tails' own gate
+XMNB sb nb vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA, a tail unit at the tails' Vds
+XMVBa pb1 inp sb vss sg13_hv_nmos w=1.17u l=0.45u       $ half M1 replicas: the stage-1 PMOS share flows only once the pair conducts
+XMVBb pb1 inn sb vss sg13_hv_nmos w=1.17u l=0.45u
 XMPB pb1 pb1 vdd vdd sg13_hv_pmos w=8u l=1u             $ stage-1 PMOS unit, 8u/1u per 10 uA
-XMP6 nb2 ib vdd vdd sg13_hv_pmos w=32u l=1u ng=4        $ 40 uA: charges the 35 pF of tail gate in ~0.7 us
+XMP6 nb2 ib vdd vdd sg13_hv_pmos w=64u l=2u ng=4        $ 40 uA: keeps nb2 stiff while the tail gates charge
 XMN6 nb2 nb2 vss vss sg13_hv_nmos w=64u l=4u ng=4       $ stage-2 tail unit 16u/4u per 10 uA, low Vov: tails saturated at 0.3 V
-XMP2 vcm ib vdd vdd sg13_hv_pmos w=8u l=1u              $ 10 uA into the vcm replica
+XRN2 nb2 nt2 vss rppd w=0.5u l=38.5u                    $ 20 kOhm into the 35 pF of tail gate: the tails and their shares ramp together over ~1 us
+XMP2 vcm ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA into the vcm replica
 XMV1 vcm vcm sv1 vss sg13_hv_nmos w=2.33u l=0.45u       $ M1a at its current density (300 uA : 10 uA)
 XRV1 sv1 vss vss rppd w=0.5u l=77.71u                   $ 40 kOhm: stage-1 sources at 0.4 V, vcm ~1.24 V
 XCV1 vcm vss cap_cmim w=26u l=26u                       $ 1 pF against CM kicks
-XMP3 vb2 ib vdd vdd sg13_hv_pmos w=16u l=1u ng=2        $ 20 uA: recharges the link in ~0.4 us during start-up
+XMP3 vb2 ib vdd vdd sg13_hv_pmos w=32u l=2u ng=2        $ 20 uA: recharges the link in ~0.4 us during start-up
 XMV2 vb2 vb2 sv2 vss sg13_hv_nmos w=4.14u l=0.8u        $ M2a at its current density (600 uA : 20 uA)
 XRV2 sv2 vss vss rppd w=1u l=58.25u                     $ 15 kOhm: stage-2 sources at 0.3 V
 XCV2 vb2 vss cap_cmim w=26u l=26u                       $ 1 pF
 * CM reference: vref = (I Rs + m Vgs + k vdd)/(1 + k); I Rs rises with temperature, Vgs falls
-XMP4 vc1 ib vdd vdd sg13_hv_pmos w=8u l=1u              $ 10 uA constant-gm
+XMP4 vc1 ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA constant-gm
 XRC1 vc1 vref vss rppd w=0.5u l=29.06u                  $ 15 kOhm: stage-1 cascode gate at vref + 0.15 V
 XRV vdd2 vref vss rppd w=0.5u l=1044u                   $ 543 kOhm: k = Rs/Rv = 0.099
 XMRV vdd2 enb vdd vdd sg13_hv_pmos w=1u l=0.4u          $ cuts Rv in pd
@@ -56,20 +62,20 @@ XMC1a d1a vc1 c1a vss sg13_hv_nmos w=40u l=0.45u ng=4   $ no Miller on Cgd1
 XMC1b d1b vc1 c1b vss sg13_hv_nmos w=40u l=0.45u ng=4
 XRL1a vdd d1a vss rppd w=0.5u l=33.92u                  $ 17.5 kOhm: tau1 3.3 ns with the link
 XRL1b vdd d1b vss rppd w=0.5u l=33.92u
-XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=168u l=1u ng=21    $ 210 of the 300 uA: RL1 drops ~1 V
-XMB1b d1b pb1 vdd vdd sg13_hv_pmos w=168u l=1u ng=21
+XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23    $ 230 of the 300 uA: RL1 drops ~1 V
+XMB1b d1b pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23
 XMT1a s1a nb vss vss sg13_hv_nmos w=120u l=1u ng=30     $ 300 uA split tail, 30 units
 XMT1b s1b nb vss vss sg13_hv_nmos w=120u l=1u ng=30
 XR10 s1a s1b vss rppd w=1u l=9.45u                      $ 2.48 kOhm: code 0
 XR1Aa s1a m1a vss rppd w=1u l=6.78u                     $ g0 branch, 2x 1.79 kOhm
-XS1A m1a g0 m1b vss sg13_hv_nmos w=20u l=0.45u          $ ~60 Ohm, counted in its branch
+XS1A m1a g0 m1b vss sg13_hv_nmos w=60u l=0.45u ng=6     $ ~20 Ohm: its temperature and process spread stays small in the branch
 XR1Ab m1b s1b vss rppd w=1u l=6.78u
 XR1Ba s1a m2a vss rppd w=1u l=1.98u                     $ g1 branch, 2x 0.55 kOhm
-XS1B m2a g1 m2b vss sg13_hv_nmos w=20u l=0.45u
+XS1B m2a g1 m2b vss sg13_hv_nmos w=60u l=0.45u ng=6
 XR1Bb m2b s1b vss rppd w=1u l=1.98u
 XR1Ca s1a m3a vss rppd w=1u l=1.10u                     $ g1 and g0 branch, 2x 0.32 kOhm: makes the four settings dB-linear
-XS1C1 m3a g0 m3c vss sg13_hv_nmos w=20u l=0.45u
-XS1C2 m3c g1 m3b vss sg13_hv_nmos w=20u l=0.45u
+XS1C1 m3a g0 m3c vss sg13_hv_nmos w=60u l=0.45u ng=6
+XS1C2 m3c g1 m3b vss sg13_hv_nmos w=60u l=0.45u ng=6
 XS1CZ m3c g0b m3b vss sg13_hv_nmos w=1u l=0.45u         $ holds m3c while g0 = 0
 XR1Cb m3b s1b vss rppd w=1u l=1.10u
 
@@ -80,19 +86,23 @@ XRKa g2a vb2 vss rppd w=0.5u l=1031.33u                 $ 530 kOhm
 XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
 
 * start-up: xb is high in pd and for ~1.5 us after en. Stage 2 stays off meanwhile (nb2 held at
-* vss, and every stage-2 PMOS share follows nb2), while stage 1 settles and the link charges with
-* its far side tied to vb2. Then the stage-2 tails ramp up with their shares in proportion, and
-* the ties and the input short fade out after them.
+* vss, and every stage-2 PMOS share follows nb2 and vb2), while stage 1 settles and the link charges
+* with its far side tied to vb2. Then the stage-2 tails ramp up with their shares in proportion,
+* the servo starting from its sense preset to vref, and the ties fade out after them.
 XRP en x vss rppd w=0.5u l=1040u                        $ 540 kOhm with 4 pF: 1.1-1.8 us, past 4 hpf taus
 XCP x vss cap_cmim w=51.6u l=51.6u                      $ 4 pF
 XMP7 xb x vdd vdd sg13_hv_pmos w=1u l=0.4u              $ trip near vdd/2
 XMN7 xb x vss vss sg13_hv_nmos w=0.5u l=0.45u
-XRXS xb xbs vss rppd w=0.5u l=385u                      $ 200 kOhm with 3 pF: ties let go ~0.6 us after the tails start
-XCXS xbs vss cap_cmim w=44.7u l=44.7u                   $ 3 pF
+XRXS xb xbs vss rppd w=0.5u l=1540u                     $ 800 kOhm with 4 pF: ties and preset let go ~2 us after the tails start, once they are up
+XCXS xbs vss cap_cmim w=51.6u l=51.6u                   $ 4 pF
 XMH2 nb2 xb vss vss sg13_hv_nmos w=2u l=0.45u           $ holds the stage-2 tails off (and in pd)
 XSIN inp xbs inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
 XSGa g2a xbs vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
 XSGb g2b_ xbs vb2 vss sg13_hv_nmos w=4u l=0.45u
+XMP9 xbn xbs vdd vdd sg13_hv_pmos w=1u l=0.4u           $ xbn = not xbs
+XMN9 xbn xbs vss vss sg13_hv_nmos w=0.5u l=0.45u
+XSOa ocm xbn oc1 vdd sg13_hv_pmos w=20u l=0.4u          $ presets the servo sense to vref, so the shares start near their need; ~10 mV drop at 6 uA
+XSOb oc1 enb vref vdd sg13_hv_pmos w=20u l=0.4u         $ open in pd: no path from the outputs into the vref ladder
 
 * stage 2 (g2), output CM servo
 XM2a k2a g2a s2a vss sg13_hv_nmos w=124u l=0.8u ng=8    $ 600 uA, gm ~4.2 mS; +-0.75 V a leg needs I2 RL2 ~3 V
@@ -101,14 +111,15 @@ XMC2a outp vcas k2a vss sg13_hv_nmos w=70u l=0.45u ng=7 $ PMOS shares enter belo
 XMC2b outn vcas k2b vss sg13_hv_nmos w=70u l=0.45u ng=7
 XRL2a vdd outp vss rppd w=2u l=38.44u                   $ 5 kOhm: tau2 2.8 ns; w=2u for 0.15% mismatch
 XRL2b vdd outn vss rppd w=2u l=38.44u
-XMT2a s2a nb2 vss vss sg13_hv_nmos w=960u l=4u ng=60    $ 600 uA split tail, 60 units: its mismatch goes to the output
-XMT2b s2b nb2 vss vss sg13_hv_nmos w=960u l=4u ng=60
+XMT2a s2a nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60    $ 600 uA split tail, 60 units: its mismatch goes to the output
+XMT2b s2b nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60
 XR2H s2a s2b vss rppd w=1u l=25.99u                     $ 6.74 kOhm: g2 = 0, 12.68 dB below g2 = 1
 XR2La s2a m4a vss rppd w=2u l=3.55u                     $ g2 branch, 2x 475 Ohm: gm2 Rs/2 ~2
-XS2 m4a g2 m4b vss sg13_hv_nmos w=40u l=0.45u ng=4      $ ~30 Ohm, counted in its branch
+XS2 m4a g2 m4b vss sg13_hv_nmos w=120u l=0.45u ng=12    $ ~10 Ohm, counted in its branch
 XR2Lb m4b s2b vss rppd w=2u l=3.55u
 * PMOS shares below the cascode, each a fixed fraction of the stage-2 tail reference
-XMNF pf2 nb2 vss vss sg13_hv_nmos w=16u l=4u            $ 1 tail unit, 10 uA
+XMNF sf nt2 vss vss sg13_hv_nmos w=16u l=4u             $ 1 tail unit, 10 uA
+XMGF pf2 vb2 sf vss sg13_hv_nmos w=2.07u l=0.8u         $ M2 replica on vb2: no share before the stage-2 gates are up
 XMPF pf2 pf2 vdd vdd sg13_hv_pmos w=16u l=2u            $ fixed-share unit
 XMF2a k2a pf2 vdd vdd sg13_hv_pmos w=96u l=2u ng=6      $ 60 uA fixed share, a tenth of the tail; L=2u for mismatch
 XMF2b k2b pf2 vdd vdd sg13_hv_pmos w=96u l=2u ng=6
@@ -116,7 +127,8 @@ XRCa outn ocm vss rppd w=0.5u l=778.33u                 $ 400 kOhm CM sense, 0.1
 XRCb outp ocm vss rppd w=0.5u l=778.33u
 XCS ocm vss cap_cmim w=51.6u l=51.6u                    $ 4 pF: the servo's dominant pole, 200 kHz
 XRT ocm ocg vss rppd w=0.5u l=19.4u                     $ 10 kOhm test point: benches/loop_servo.sp breaks the loop across it
-XMOT so nb2 vss vss sg13_hv_nmos w=32u l=4u ng=2        $ 20 uA servo tail, 2 tail units
+XMOT st nt2 vss vss sg13_hv_nmos w=32u l=4u ng=2        $ 20 uA servo tail, 2 tail units
+XMGS so vb2 st vss sg13_hv_nmos w=4.14u l=0.8u          $ M2 replica on vb2, likewise
 XMO1 vdd ocg so vss sg13_hv_nmos w=20u l=1u ng=2        $ weak inversion: the share goes from 0 to 30 x 20 uA within ~0.2 V
 XMO2 ps vref so vss sg13_hv_nmos w=20u l=1u ng=2
 XMO3 ps ps vdd vdd sg13_hv_pmos w=8u l=2u               $ servo diode
@@ -137,7 +149,8 @@ Cw_g1 g1 vss 15f                                        $ wire load, 150 um
 Cw_g2 g2 vss 15f                                        $ wire load, 150 um
 Cw_g0b g0b vss 10f                                      $ wire load, 100 um
 Cw_nb nb vss 15f                                        $ wire load, 150 um
-Cw_nb2 nb2 vss 20f                                      $ wire load, 200 um
+Cw_nb2 nb2 vss 5f                                       $ wire load, 50 um
+Cw_nt2 nt2 vss 20f                                      $ wire load, 200 um
 Cw_pb1 pb1 vss 15f                                      $ wire load, 150 um
 Cw_pf2 pf2 vss 10f                                      $ wire load, 100 um
 Cw_ps ps vss 10f                                        $ wire load, 100 um
