@@ -5,10 +5,10 @@
 XMI1 enb en vss vss sg13_hv_nmos w=1u l=0.45u           $ minimum inverter
 XMI2 enb en vdd vdd sg13_hv_pmos w=2u l=0.4u
 XMEP ib en vdd vdd sg13_hv_pmos w=2u l=0.4u             $ pd: PMOS gate lines to vdd
+XMEN nb enb vss vss sg13_hv_nmos w=2u l=0.45u           $ pd: NMOS gate lines to vss (nt1, nb2 by XMH1, XMH2)
 XMEB pb1 en vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMEF pf2 en vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMES ps en vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMEN nb enb vss vss sg13_hv_nmos w=2u l=0.45u           $ pd: NMOS gate line to vss (nb2 by XMH2)
 * In power-down the nodes below have no source left, only junction leakage (about 1e-20 A at -40 C,
 * where the pd operating point failed), so minimum NMOS switches tie them to vss.
 XMZV1 vcm enb vss vss sg13_hv_nmos w=1u l=0.45u         $ vcm, and inp inn through the hpf
@@ -29,7 +29,8 @@ XMZST st enb vss vss sg13_hv_nmos w=1u l=0.45u
 XMP0 ib ib vdd vdd sg13_hv_pmos w=16u l=2u              $ ib diode, unit 16u/2u per 10 uA: L=2u so the copies ignore vdd
 XMP1 nb ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA
 XMN0 nb nb vss vss sg13_hv_nmos w=4u l=1u               $ stage-1 tail unit, 4u/1u per 10 uA
-XMNB sb nb vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA, a tail unit at the tails' Vds
+XRN1 nb nt1 vss rppd w=0.5u l=778u                      $ 400 kOhm into ~1.1 pF of tail gate: stage 1 ramps over ~0.5 us, gently for the link
+XMNB sb nt1 vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA, a tail unit at the tails' Vds
 XMVBa pb1 inp sb vss sg13_hv_nmos w=1.17u l=0.45u       $ half M1 replicas: the stage-1 PMOS share flows only once the pair conducts
 XMVBb pb1 inn sb vss sg13_hv_nmos w=1.17u l=0.45u
 XMPB pb1 pb1 vdd vdd sg13_hv_pmos w=8u l=1u             $ stage-1 PMOS unit, 8u/1u per 10 uA
@@ -64,8 +65,8 @@ XRL1a vdd d1a vss rppd w=0.5u l=33.92u                  $ 17.5 kOhm: tau1 3.3 ns
 XRL1b vdd d1b vss rppd w=0.5u l=33.92u
 XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23    $ 230 of the 300 uA: RL1 drops ~1 V
 XMB1b d1b pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23
-XMT1a s1a nb vss vss sg13_hv_nmos w=120u l=1u ng=30     $ 300 uA split tail, 30 units
-XMT1b s1b nb vss vss sg13_hv_nmos w=120u l=1u ng=30
+XMT1a s1a nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30     $ 300 uA split tail, 30 units
+XMT1b s1b nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30
 XR10 s1a s1b vss rppd w=1u l=9.45u                      $ 2.48 kOhm: code 0
 XR1Aa s1a m1a vss rppd w=1u l=6.78u                     $ g0 branch, 2x 1.79 kOhm
 XS1A m1a g0 m1b vss sg13_hv_nmos w=60u l=0.45u ng=6     $ ~20 Ohm: its temperature and process spread stays small in the branch
@@ -85,22 +86,29 @@ XCKb d1b g2b_ cap_cmim w=44.7u l=44.7u
 XRKa g2a vb2 vss rppd w=0.5u l=1031.33u                 $ 530 kOhm
 XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
 
-* start-up: xb is high in pd and for ~1.5 us after en. Stage 2 stays off meanwhile (nb2 held at
-* vss, and every stage-2 PMOS share follows nb2 and vb2), while stage 1 settles and the link charges
-* with its far side tied to vb2. Then the stage-2 tails ramp up with their shares in proportion,
-* the servo starting from its sense preset to vref, and the ties fade out after them.
+* start-up: xb is high in pd and for ~1.5 us after en. Both stages stay off meanwhile (their tail
+* gates held at vss, and every PMOS share follows its tails and its pair's input), while the inputs and
+* the link settle with their far sides tied. Then the tails ramp up through their RCs with their
+* shares in proportion, the servo starting from its sense preset to vref, and the ties fade out.
 XRP en x vss rppd w=0.5u l=1040u                        $ 540 kOhm with 4 pF: 1.1-1.8 us, past 4 hpf taus
 XCP x vss cap_cmim w=51.6u l=51.6u                      $ 4 pF
 XMP7 xb x vdd vdd sg13_hv_pmos w=1u l=0.4u              $ trip near vdd/2
 XMN7 xb x vss vss sg13_hv_nmos w=0.5u l=0.45u
 XRXS xb xbs vss rppd w=0.5u l=1540u                     $ 800 kOhm with 4 pF: ties and preset let go ~2 us after the tails start, once they are up
 XCXS xbs vss cap_cmim w=51.6u l=51.6u                   $ 4 pF
-XMH2 nb2 xb vss vss sg13_hv_nmos w=2u l=0.45u           $ holds the stage-2 tails off (and in pd)
-XSIN inp xbs inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
-XSGa g2a xbs vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
-XSGb g2b_ xbs vb2 vss sg13_hv_nmos w=4u l=0.45u
-XMP9 xbn xbs vdd vdd sg13_hv_pmos w=1u l=0.4u           $ xbn = not xbs
-XMN9 xbn xbs vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMH1 nt1 xb vss vss sg13_hv_nmos w=1u l=0.45u           $ holds both stages' tails off: the preamp's start-up step then moves no current
+XMH2 nb2 xb vss vss sg13_hv_nmos w=2u l=0.45u
+XSIN inp xbd inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
+XSGa g2a xbd vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
+XSGb g2b_ xbd vb2 vss sg13_hv_nmos w=4u l=0.45u
+XMP9 xi1 xbs vdd vdd sg13_hv_pmos w=1u l=0.4u           $ xbn = not xbs through three stages: a slow edge there left the preset half on and stalled the time steps
+XMN9 xi1 xbs vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP10 xi2 xi1 vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMN10 xi2 xi1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP11 xbn xi2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMN11 xbn xi2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP12 xbd xbn vdd vdd sg13_hv_pmos w=2u l=0.4u          $ xbd = xbs, sharp: switches at their threshold for microseconds also stalled the steps
+XMN12 xbd xbn vss vss sg13_hv_nmos w=1u l=0.45u
 XSOa ocm xbn oc1 vdd sg13_hv_pmos w=20u l=0.4u          $ presets the servo sense to vref, so the shares start near their need; ~10 mV drop at 6 uA
 XSOb oc1 enb vref vdd sg13_hv_pmos w=20u l=0.4u         $ open in pd: no path from the outputs into the vref ladder
 
@@ -148,7 +156,8 @@ Cw_g0 g0 vss 15f                                        $ wire load, 150 um
 Cw_g1 g1 vss 15f                                        $ wire load, 150 um
 Cw_g2 g2 vss 15f                                        $ wire load, 150 um
 Cw_g0b g0b vss 10f                                      $ wire load, 100 um
-Cw_nb nb vss 15f                                        $ wire load, 150 um
+Cw_nb nb vss 5f                                         $ wire load, 50 um
+Cw_nt1 nt1 vss 15f                                      $ wire load, 150 um
 Cw_nb2 nb2 vss 5f                                       $ wire load, 50 um
 Cw_nt2 nt2 vss 20f                                      $ wire load, 200 um
 Cw_pb1 pb1 vss 15f                                      $ wire load, 150 um
@@ -171,4 +180,20 @@ Cw_s2a s2a vss 5f                                       $ wire load, 50 um
 Cw_s2b s2b vss 5f                                       $ wire load, 50 um
 Cw_xb xb vss 10f                                        $ wire load, 100 um
 Cw_xbs xbs vss 15f                                      $ wire load, 150 um
+Cw_xbn xbn vss 5f                                       $ wire load, 50 um
+Cw_xbd xbd vss 15f                                      $ wire load, 150 um
+Cw_x x vss 5f                                           $ wire load, 50 um
+Cw_oc1 oc1 vss 5f                                       $ wire load, 50 um
+Cw_so so vss 5f                                         $ wire load, 50 um
+Cw_st st vss 3f                                         $ wire load, 30 um
+Cw_sf sf vss 3f                                         $ wire load, 30 um
+Cw_sb sb vss 3f                                         $ wire load, 30 um
+Cw_ocg ocg vss 3f                                       $ wire load, 30 um
+Cw_sv1 sv1 vss 3f                                       $ wire load, 30 um
+Cw_sv2 sv2 vss 3f                                       $ wire load, 30 um
+Cw_q q vss 5f                                           $ wire load, 50 um
+Cw_qg qg vss 5f                                         $ wire load, 50 um
+Cw_vdd2 vdd2 vss 5f                                     $ wire load, 50 um
+Cw_c1a c1a vss 3f                                       $ wire load, 30 um
+Cw_c1b c1b vss 3f                                       $ wire load, 30 um
 .ends pga
