@@ -21,33 +21,45 @@ XMpd  pg pg vdd vdd sg13_hv_pmos w=2u l=1u                ; PMOS unit diode, 10 
 XMpu  pg en vdd vdd sg13_hv_pmos w=1u l=0.4u              ; pd: PMOS gate line to vdd
 * 2 mA source: 2u fingers like the diode; 194 units, not 200, because XMn1 (Vds about 2 V against the
 * 0.85 V of XMi) already gives 3% more than iref
-XMsrc hp_ip pg vdd vdd sg13_hv_pmos w=388u l=1u ng=194    ; 2.0 mA into the plate; Vsd >= 1.1 V at 3.0 V
+XMsrc hp_ip pgs vdd vdd sg13_hv_pmos w=388u l=1u ng=194   ; 2.0 mA into the plate; Vsd >= 1.1 V at 3.0 V
+XRf   pg pgs vss rppd w=0.5u l=192u                       ; 100 kOhm: with Cf and the source's gate, ramps the plate current (tau about 0.4 us)
+XCf   pgs vdd cap_cmim w=36.5u l=36.5u                    ; 2 pF to vdd: the gate follows a rising vdd, so the source stays off while vdd ramps
 XMpr  vref pg vdd vdd sg13_hv_pmos w=2u l=1u              ; 1 unit = 10 uA into the 100 kOhm reference
 XRref vref vss vss rppd w=1u l=384u                       ; 100 kOhm: vref = 1.0 V at typ (+-11% with the res corner)
 
 * ---- CM sense and OTA driving the sink ----
 XRs1  hp_ip vs vss rppd w=0.5u l=384u                     ; 200 kOhm sense leg: bypasses only 3.5 uA of the plate's 2 mA
 XRs2  hp_in vs vss rppd w=0.5u l=384u                     ; equal leg: vs = (hp_ip+hp_in)/2
+XCs1  hp_ip vs cap_cmim w=8u l=8u                         ; 96 fF across each leg: cancels the pole of 100 kOhm against the OTA's gate
+XCs2  hp_in vs cap_cmim w=8u l=8u
 XMot  ot pg vdd vdd sg13_hv_pmos w=4u l=1u                ; OTA tail, 2 units = 20 uA
 XMoa  da vs ot vdd sg13_hv_pmos w=10u l=1u                ; input on the sense side (drives the mirror diode)
-XMob  sg vref ot vdd sg13_hv_pmos w=10u l=1u              ; input on the reference side; output sg rises with vs
+XMob  so vref ot vdd sg13_hv_pmos w=10u l=1u              ; input on the reference side; output sg rises with vs
 XMla  da da vss vss sg13_hv_nmos w=4u l=2u                ; NMOS mirror load, diode
-XMlb  sg da vss vss sg13_hv_nmos w=4u l=2u                ; NMOS mirror load, output
+XMlb  so da vss vss sg13_hv_nmos w=4u l=2u                ; NMOS mirror load, output
 XMld  da enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: mirror gate to vss
 XMsd  sg enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: sink gate to vss
-XCc   sg vss cap_cmim w=52u l=52u                         ; 4 pF dominant pole at the OTA output (sink gate): 1 pF oscillated at slow_cold (4-5 us period); settles in 1.6 us at every corner
+XCc   so vss cap_cmim w=52u l=52u                         ; 4 pF dominant pole at the OTA output (sink gate): 1 pF oscillated at slow_cold (4-5 us period); settles in 1.6 us at every corner
+XRbk  so sg vss rppd w=2u l=7.7u                          ; 1 kOhm: the loop bench's break point; with the sink's 0.2 pF gate a pole near 800 MHz
 XMsk  hp_in sg vss vss sg13_hv_nmos w=120u l=0.45u ng=12  ; sink: 2 mA with Vds down to 0.15 V (triode) at Vgs about 1.5 V
 XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u           ; pd: ties the plate to vss (minimum size: it carries only the off source's leakage); with source and sink off it floated on their leakage, and the pd operating point of some mismatch samples did not converge
-* start-up: for about 0.25 us after en the sink is diode-connected (hp_in to sg), so it takes the
-* source's 2 mA at once and sg starts the OTA's loop near its final value. Without it the plate
-* rose to vdd while the OTA slewed the 4 pF of sg (0.3 us), the preamplifier's PMOS pair was cut
-* off, and the plate's fall then slammed the preamplifier's outputs to vdd: the transient there
-* stopped with 'timestep too small' in 17 of 60 offset runs at typ (reltol 2e-4)
-XRsu  en yc vss rppd w=0.5u l=385u                        ; 200 kOhm
-XCsu  yc vss cap_cmim w=36.5u l=36.5u                     ; 2 pF: RC 0.4 us, the inverter trips at about 0.6 RC
-XMyp  ys yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and while en is young; minimum inverter, it drives only XMsw's gate
-XMyn  ys yc vss vss sg13_hv_nmos w=0.5u l=0.45u           ; weaker than XMyp, which puts the trip point near vdd/2 as in the PGA's start-up
-XMsw  hp_in ys sg vss sg13_hv_nmos w=4u l=0.45u           ; diode-connects the sink; a few kOhm against the OTA's 20 uA
+* start-up: preset of the sink's gate. For the timer's pulse after en, a replica diode (1/20 of
+* the sink) carrying 100 uA holds sg at the sink's Vgs for 2 mA in saturation, while the source's
+* gate ramps; the plate then comes up with its CM near its final value and the OTA takes over.
+XRsu  en yc vss rppd w=0.5u l=1920u                       ; 1 MOhm
+XCsu  yc vss cap_cmim w=44.7u l=44.7u                     ; 3 pF: RC 3 us, ys falls about 2 us after en
+XMya  ya yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; slow input: trip near vdd/2 against XMyb
+XMyb  ya yc vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMyc  yd ya vdd vdd sg13_hv_pmos w=1u l=0.4u              ; three more stages give sharp edges in order: ys falls, then yt rises
+XMyd  yd ya vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMye  ys yd vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and during the pulse
+XMyf  ys yd vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMyg  yt ys vdd vdd sg13_hv_pmos w=1u l=0.4u              ; yt low in pd and during the pulse
+XMyh  yt ys vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMrp  rp pg vdd vdd sg13_hv_pmos w=40u l=1u ng=20         ; 20 units, 200 uA: the replica's 2.4 mA less the OTA's 20 uA pull, and sg preset in about 20 ns
+XMrs  rp yt rd vdd sg13_hv_pmos w=4u l=0.4u               ; feeds the replica; opens after XMrc, so the replica never pulls sg down
+XMrd  rd sg vss vss sg13_hv_nmos w=10u l=0.45u            ; replica: one finger of XMsk (a 3u finger ran 26:1 for 40:1): a diode through XMrc; after the pulse it holds rd at vss
+XMrc  rd ys sg vss sg13_hv_nmos w=2u l=0.45u              ; ties the replica to sg during the pulse
 
 * ---- beta multiplier, 10 uA, gm of XMb1 = 2(1-1/sqrt(K))/Rb in strong inversion ----
 XMb1  n1 n1 vss vss sg13_hv_nmos w=10u l=2u               ; diode; L=2u against supply sensitivity
