@@ -34,13 +34,13 @@ XRbk  so sg vss rppd w=2u l=7.7u                          ; 1 kOhm: the loop ben
 
 * sink
 XMsk  hp_in sg vss vss sg13_hv_nmos w=120u l=0.45u ng=12  ; 2 mA with hp_in down to 0.15 V (triode), Vgs 0.95-1.1 V
-XMsd  sg enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: sink gate to vss
+XMsd  so enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: OTA output and sink gate to vss
 * pd: with source and sink off the plate floated on leakage and the pd operating point failed
 XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u         ; pd: plate to vss; minimum, it carries only leakage
 
-* Start-up: a replica presets the sink's gate while the source ramps, so the plate's CM rises to
-* about its final value instead of to vdd. The replica must let go of sg before its feed stops,
-* or it pulls sg down and the plate jumps to the rail: XMrc opens on ys, then XMrs on yt.
+* Start-up: a replica presets the sink's gate (so, with Cc) while the source ramps, so the plate's CM rises to
+* about its final value instead of to vdd. The replica must let go of so before its feed stops,
+* or it pulls so down and the plate jumps to the rail: XMrc opens on ys, then XMrs on yt.
 XRsu  en yc vss rppd w=0.5u l=1920u                       ; 1 MOhm
 XCsu  yc vss cap_cmim w=44.7u l=44.7u                     ; 3 pF: RC 3 us, the pulse ends about 2 us after en
 XMya  ya yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; trip near vdd/2 against XMyb
@@ -53,8 +53,8 @@ XMyg  yt ys vdd vdd sg13_hv_pmos w=1u l=0.4u              ; yt low in pd and dur
 XMyh  yt ys vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMrp  rp pg vdd vdd sg13_hv_pmos w=40u l=1u ng=20         ; 20 units, 200 uA: x12 is 2.4 mA, above the 2 mA even with the OTA pulling 20 uA
 XMrs  rp yt rd vdd sg13_hv_pmos w=4u l=0.4u               ; feed switch
-XMrd  rd sg vss vss sg13_hv_nmos w=10u l=0.45u            ; one finger of XMsk (a 3u finger ran 26:1, not 40:1); holds rd at vss after
-XMrc  rd ys sg vss sg13_hv_nmos w=2u l=0.45u              ; ties the replica to sg
+XMrd  rd so vss vss sg13_hv_nmos w=10u l=0.45u            ; one finger of XMsk (a 3u finger ran 26:1, not 40:1); holds rd at vss after
+XMrc  rd ys so vss sg13_hv_nmos w=2u l=0.45u              ; ties the replica to so, and through XRbk to sg
 
 * beta multiplier, 10 uA: gm of XMb1 = 2(1-1/sqrt(K))/Rb
 XMb1  n1 n1 vss vss sg13_hv_nmos w=10u l=2u               ; diode; L=2u against supply sensitivity
