@@ -10,7 +10,7 @@ from ngrun import run
 FIGURES = {
     "loop_bias": ["pm_bias_deg", "ugf_bias_mhz"],
     "loop_servo": ["pm_servo_deg", "ugf_servo_mhz"],
-    "loop_aaf": ["pm_aaf_deg", "ugf_aaf_mhz"],
+    "loop_aaf": ["pm_aaf_deg", "ugf_aaf_p_mhz", "ugf_aaf_n_mhz"],
 }
 
 for deck, names in FIGURES.items():

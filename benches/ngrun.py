@@ -54,10 +54,14 @@ def run(deck, tag, params, want):
             fail(f"{deck} has no single .param {name}")
         body[hits[0]] = f".param {name}={value}"
     # the deck's own includes (top level, plate, harness) are inlined, so that $ROOT in them
-    # (the sequencer's compiled RTL) is resolved; the cells come from $SIGNOFF_NETLIST
+    # (the sequencer's compiled RTL) is resolved; the leaf cells come from $SIGNOFF_NETLIST,
+    # which holds the extracted netlist of a drawn cell, so the deck's includes of them are dropped
+    leaf = set(re.findall(r"^\.subckt\s+(\S+)", cells, flags=re.M | re.I))
     inlined = []
     for line in body:
         m = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if m and m.group(1).startswith("cells/") and os.path.basename(m.group(1))[:-3] in leaf:
+            continue
         if m and not os.path.isabs(m.group(1)):
             with open(os.path.join(ROOT, m.group(1))) as f:
                 inlined.append(f.read())
