@@ -30,7 +30,7 @@ XMla  da da vss vss sg13_hv_nmos w=4u l=2u                ; mirror diode
 XMlb  so da vss vss sg13_hv_nmos w=4u l=2u                ; mirror output
 XMld  da enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: mirror gate to vss
 XCc   so vss cap_cmim w=63.2u l=63.2u                     ; 6 pF dominant pole: 4 pF left 49 deg at slow_cold, 1 pF oscillated
-XRbk  so sg vss rppd w=2u l=7.7u                          ; 1 kOhm: the loop bench's break; pole near 800 MHz with the sink's gate
+XRbk  so sg vss rsil w=0.5u l=65u                          ; 1 kOhm rsil: the loop bench's break (a 2u x 7.7u rppd here failed the operating point at fast_cold)
 
 * sink
 XMsk  hp_in sg vss vss sg13_hv_nmos w=120u l=0.45u ng=12  ; 2 mA with hp_in down to 0.15 V (triode), Vgs 0.95-1.1 V
