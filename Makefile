@@ -30,7 +30,7 @@ wake: rtl
 
 # each block's short benches once at the crossings of process against supply, temperature and
 # passives (signoff/crossed.toml); the figures, failures too, go to doc/crossed.md
-CROSSED_BENCHES := preamp pga lvlshift
+CROSSED_BENCHES := preamp kick pga demod lvlshift lvlshift_d7 lvldown startup loops
 crossed:
 	signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --out build/crossed > build/crossed.log 2>&1 || true
 	{ echo "# Crossed corners"; echo; \

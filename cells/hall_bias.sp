@@ -29,6 +29,7 @@ XMob  so vref ot vdd sg13_hv_pmos w=10u l=1u              ; reference input; so 
 XMla  da da vss vss sg13_hv_nmos w=4u l=2u                ; mirror diode
 XMlb  so da vss vss sg13_hv_nmos w=4u l=2u                ; mirror output
 XMld  da enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: mirror gate to vss
+XMzo  ot enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: OTA tail to vss, else held by leakage alone
 XCc   so vss cap_cmim w=63.2u l=63.2u                     ; 6 pF dominant pole: 4 pF left 49 deg at slow_cold, 1 pF oscillated
 XRbk  so sg vss rsil w=0.5u l=65u                          ; 1 kOhm rsil: the loop bench's break (a 2u x 7.7u rppd here failed the operating point at fast_cold)
 
@@ -43,8 +44,11 @@ XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u         ; pd: plate to vss; mi
 * or it pulls so down and the plate jumps to the rail: XMrc opens on ys, then XMrs on yt.
 XRsu  en yc vss rppd w=0.5u l=1920u                       ; 1 MOhm
 XCsu  yc vss cap_cmim w=44.7u l=44.7u                     ; 3 pF: RC 3 us, the pulse ends about 2 us after en
-XMya  ya yc vdd vdd sg13_hv_pmos w=1u l=0.4u              ; trip near vdd/2 against XMyb
-XMyb  ya yc vss vss sg13_hv_nmos w=0.5u l=0.45u
+* long-L first inverter, loaded: the slow RC into a chain of minimum inverters stopped the
+* transient at the cold corners where the chain flipped
+XMya  ya yc vdd vdd sg13_hv_pmos w=1u l=2u                ; trip near vdd/2 against XMyb
+XMyb  ya yc vss vss sg13_hv_nmos w=0.5u l=2u
+XCya  ya vss cap_cmim w=6u l=6u                           ; 54 fF
 XMyc  yd ya vdd vdd sg13_hv_pmos w=1u l=0.4u              ; minimum inverters: sharp edges in order
 XMyd  yd ya vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMye  ys yd vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and during the pulse
@@ -52,9 +56,13 @@ XMyf  ys yd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMyg  yt ys vdd vdd sg13_hv_pmos w=1u l=0.4u              ; yt low in pd and during the pulse
 XMyh  yt ys vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMrp  rp pg vdd vdd sg13_hv_pmos w=40u l=1u ng=20         ; 20 units, 200 uA: x12 is 2.4 mA, above the 2 mA even with the OTA pulling 20 uA
+XMzr  rp enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: feed node to vss, else held by leakage alone
 XMrs  rp yt rd vdd sg13_hv_pmos w=4u l=0.4u               ; feed switch
 XMrd  rd so vss vss sg13_hv_nmos w=10u l=0.45u            ; one finger of XMsk (a 3u finger ran 26:1, not 40:1); holds rd at vss after
 XMrc  rd ys so vss sg13_hv_nmos w=2u l=0.45u              ; ties the replica to so, and through XRbk to sg
+* Between XMrc opening and XMrs closing, the 200 uA feed has only rd to charge; on its few fF it
+* flew to vdd in picoseconds and the transient stopped there at the cold corners
+XCrd  rd vss cap_cmim w=18u l=18u                         ; 0.5 pF: rd moves under 0.1 V in that gap
 
 * beta multiplier, 10 uA: gm of XMb1 = 2(1-1/sqrt(K))/Rb
 XMb1  n1 n1 vss vss sg13_hv_nmos w=10u l=2u               ; diode; L=2u against supply sensitivity

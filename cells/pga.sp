@@ -92,8 +92,11 @@ XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
 * shares in proportion, the servo starting from its sense preset to vref, and the ties fade out.
 XRP en x vss rppd w=0.5u l=1040u                        $ 540 kOhm with 4 pF: 1.1-1.8 us, past 4 hpf taus
 XCP x vss cap_cmim w=51.6u l=51.6u                      $ 4 pF
-XMP7 xb x vdd vdd sg13_hv_pmos w=1u l=0.4u              $ trip near vdd/2
-XMN7 xb x vss vss sg13_hv_nmos w=0.5u l=0.45u
+* the first inverter of each RC timer is long-L and loaded: a slow RC into a chain of minimum
+* inverters stopped the transient at the cold corners where the chain flipped
+XMP7 xb x vdd vdd sg13_hv_pmos w=1u l=2u                $ trip near vdd/2
+XMN7 xb x vss vss sg13_hv_nmos w=0.5u l=2u
+XCxb xb vss cap_cmim w=6u l=6u                          $ 54 fF
 XRXS xb xbs vss rppd w=0.5u l=1540u                     $ 800 kOhm with 4 pF: ties and preset let go ~2 us after the tails start, once they are up
 XCXS xbs vss cap_cmim w=51.6u l=51.6u                   $ 4 pF
 XMH1 nt1 xb vss vss sg13_hv_nmos w=1u l=0.45u           $ holds both stages' tails off: the preamp's start-up step then moves no current
@@ -101,8 +104,9 @@ XMH2 nb2 xb vss vss sg13_hv_nmos w=2u l=0.45u
 XSIN inp xbd inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
 XSGa g2a xbd vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
 XSGb g2b_ xbd vb2 vss sg13_hv_nmos w=4u l=0.45u
-XMP9 xi1 xbs vdd vdd sg13_hv_pmos w=1u l=0.4u           $ xbn = not xbs through three stages: a slow edge there left the preset half on and stalled the time steps
-XMN9 xi1 xbs vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP9 xi1 xbs vdd vdd sg13_hv_pmos w=1u l=2u             $ xbn = not xbs through three stages: a slow edge there left the preset half on and stalled the time steps
+XMN9 xi1 xbs vss vss sg13_hv_nmos w=0.5u l=2u
+XCxi1 xi1 vss cap_cmim w=6u l=6u                        $ 54 fF
 XMP10 xi2 xi1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMN10 xi2 xi1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMP11 xbn xi2 vdd vdd sg13_hv_pmos w=1u l=0.4u
