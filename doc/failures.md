@@ -203,3 +203,58 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   their gate-resistance nodes. **Cause:** minimum inverters driving a few fF make edges of tens
   of ps, stiff beside the PSP gate-resistance nodes. **Fix:** the demodulator's routed nets carry
   their estimated wire loads (4-6 fF); the same run then went through.
+
+## PGA, start-up without floating nodes (fourth pass)
+- **Symptom:** after the start-up pulse the boosters' and preset's nodes (vbb, vtb, pp, pk) were
+  held only by leakage. **Cause:** their sources were cut once the pulse ended. **Fix:** boosters
+  and preset removed; each stage-2 PMOS share is a fixed fraction of the stage-2 tail reference.
+- **Symptom:** with the shares slaved to the tail gate alone, they led whenever a pair was cut
+  off: d1a rose above vdd, and in another variant k2a went to vdd. **Cause:** the share follows
+  the tail's reference, not the pair's current. **Fix:** the share feeds go through replicas of
+  the pairs on inp/inn and on vb2.
+- **Symptom:** a standing 1 uA bleed on the share diodes lifted k2a to vdd while the tails were
+  off. **Fix:** removed.
+- **Symptom:** the servo's sense preset through NMOS switches stayed off. **Cause:** body
+  effect. **Fix:** PMOS switches, in series with one that is off in power-down.
+- **Symptom:** the block transient stalled for minutes at the release of the preset and the
+  link ties. **Cause:** slow edges left those switches near threshold for microseconds. **Fix:**
+  three inverters give a sharp release edge.
+- **Symptom:** the preamp's start-up CM step through the hpf collapsed d1 by 3 V in 30 ns.
+  **Cause:** stage 1 was already on at en. **Fix:** both stages' tails are held off until the
+  pulse ends, then ramp through RCs.
+- **Symptom:** the code-7 gain still spreads 42.27-44.11 dB over the corners at 3.0 and 3.6 V,
+  and 41.85-44.49 dB at the crossings. **Cause:** at code 7, 1/gm of the short-channel stage-1
+  pair is about 66% of its denominator, and its gm rises only about as I^0.3, so the constant-gm
+  current does not hold gm R; ib_pga also moves 5% from 3.0 to 3.6 V. **Fix:** not yet; a larger
+  Rs against 1/gm or a gm-replica bias of the PGA's own devices is the next step.
+
+## Plate bias, start-up without a diode-connected sink (fourth pass)
+- **Symptom:** the plate's CM jumped to 2.3-3.0 V when the sink's preset let go. **Cause:** the
+  feed stopped while the replica was still tied to the gate, and a slow first inverter turned
+  the tie back on. **Fix:** the tie opens first, on a sharp edge; the feed stops after it.
+- **Symptom:** at slow_cold the preset left the sink's gate low (CM 2.4 V). **Cause:** a 3 um
+  replica ran 26:1 against the sink's 10 um fingers, not 40:1. **Fix:** one 10 um finger fed
+  200 uA.
+- **Symptom:** the chip's wake transient stopped 0.1 us after en at slow_cold. **Cause:** the
+  200 uA preset drove the sink's small gate node directly. **Fix:** the preset goes into the OTA
+  output and its 6 pF, and reaches the sink's gate through 1 kOhm.
+- **Symptom:** 13 degrees of phase margin in the CM loop at slow_cold. **Cause:** the sense
+  node's pole (100 kOhm against the OTA's gate) near the unity-gain frequency. **Fix:** 96 fF
+  across each sense resistor, then Cc 6 pF: 54.8 degrees.
+- **Symptom:** the loop bench's active operating point failed at fast_cold (NaN from the first
+  iteration; gmin and source stepping failed). **Cause:** not found. A 2u x 7.7u rppd as the
+  loop's break resistor failed where an ideal 1 kOhm, a 10 kOhm rppd or a 1 kOhm rsil did not.
+  **Fix:** the break in rsil; the preamp and loops benches still fail their active operating
+  point at fast_cold in some configurations (open).
+
+## Chip benches at one tolerance setting
+- **Symptom:** the power-down operating point of three of four fast_cold mismatch samples failed
+  gmin and source stepping. **Cause:** KLU; ngspice's own solver found all four directly.
+  **Fix:** the chip benches use ngspice's own solver. Power-down nodes found held only by
+  leakage (the preamp's tail and pair drains, the plate bias's OTA tail and feed node) were tied
+  to vss in power-down as well.
+- **Symptom:** every cold offset transient stopped with "timestep too small" 1.4-2.2 us after
+  en, at reltol 2e-4 and at 1e-4 alike. **Cause:** the plate bias's preset lets go there (the
+  sense CM steps by about 0.13 V) while the PGA's stage-1 tails ramp up and its RC timer's
+  minimum inverter chain flips. Long-L, loaded first inverters in the timers moved the stop by
+  about 0.1 us but did not remove it. **Fix:** open (design review R2).
