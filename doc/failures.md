@@ -253,8 +253,9 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   **Fix:** the chip benches use ngspice's own solver. Power-down nodes found held only by
   leakage (the preamp's tail and pair drains, the plate bias's OTA tail and feed node) were tied
   to vss in power-down as well.
-- **Symptom:** every cold offset transient stopped with "timestep too small" 1.4-2.2 us after
-  en, at reltol 2e-4 and at 1e-4 alike. **Cause:** the plate bias's preset lets go there (the
+- **Symptom:** six of eight cold offset transients (four samples each at slow_cold and
+  fast_cold) stopped with "timestep too small" 1.4-2.2 us after en, at reltol 2e-4 and at 1e-4
+  alike. **Cause:** the plate bias's preset lets go there (the
   sense CM steps by about 0.13 V) while the PGA's stage-1 tails ramp up and its RC timer's
   minimum inverter chain flips. Long-L, loaded first inverters in the timers moved the stop by
   about 0.1 us but did not remove it. **Fix:** open (design review R2).
