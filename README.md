@@ -30,7 +30,11 @@ finding with its failing case, fix and test), `doc/failures.md` the design failu
 ## Results
 
 First cut, schematic (no block is drawn yet). Each figure names the run that made it; what is
-not met yet stands in `signoff/pending` with its reason and figure.
+not met yet stands in `signoff/pending` with its reason and figure. A redesign that answers the
+review of the first cut (gain from resistor ratios, wire loads, stability, start-up and
+mode-change benches, crossed corners) is in the history, commits a2da01f to 955a4e1, and not in
+the tree yet, because its start-up does not run at one tolerance setting;
+`doc/design_review.rst` gives its figures and what it still misses.
 
 | row | limit | figure | run |
 |---|---|---|---|

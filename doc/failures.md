@@ -259,3 +259,12 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   sense CM steps by about 0.13 V) while the PGA's stage-1 tails ramp up and its RC timer's
   minimum inverter chain flips. Long-L, loaded first inverters in the timers moved the stop by
   about 0.1 us but did not remove it. **Fix:** open (design review R2).
+
+## The redesign as a whole
+- **Symptom:** its sign-off run on a clean clone of 1c37197 (70 minutes) lost rows that the
+  first cut meets: 77 of 150 offset samples, 3 of 5 full-scale and wake runs and the fast_cold
+  clock-stop run stopped at one tolerance setting, and the preamp bench's active operating point
+  failed at fast_cold and in 10 of 90 mismatch samples. **Cause:** the plate bias's preset
+  release (above) and an active operating point that converges or not with small changes of a
+  device size (the input pair's finger count decided it in one bench). **Fix:** the tree went
+  back to the first cut until both are mended; the redesign stays in the history.
