@@ -42,14 +42,14 @@ the tree yet, because its start-up does not run at one tolerance setting;
 | full scale, every corner (project) | 0.8-1.25 V | 0.874 V slow_hot, 1.154 V slow_cold, 1.093 V fast_cold; fast_hot 0.773 V: **pending** | the CI run |
 | release phase (project, D1) | +-0.5% | -0.015..+0.147% over the five corners | the CI run |
 | output offset, code 7, 3 sigma, either sign | +-5 mV | 3 sigma about the mean within -1.81..+1.69 mV at every corner (30 samples each; the 2 mV stretch rows are met too) | the CI run |
-| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; extracted is the next issue) | the CI run |
+| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; the preamp is not drawn yet) | the CI run |
 | PGA dB-nonlinearity | 1 dB | 0.033 dB typ, at most 0.150 dB at the corners | the CI run |
 | wake to 1% | 50 us | 37.0 us typ, 42.6 us slow_hot, 31.8 us fast_cold | the CI run |
 | power-down current, fast_hot, clk running | 1 uA | 0.065 uA | the CI run |
 | active current, typ | 8 mA | 6.02 mA | the CI run |
 | preamplifier gain in circuit (project) | 38.5-42 dB | 39.48 dB typ, 38.92-40.33 dB at four corners; fast_hot 37.89 dB, and 37.14-38.07 dB over its 30 samples: **pending** | the CI run |
 | cross-coupled loop gain (project, D3) | at most 0.6 | 0.32-0.38 over the corners | the CI run |
-| SNR and model gain (model) | 30 dB, +-0.3 dB | not built (third issue): **pending** | |
+| SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
 
 "The CI run" is `bash .ci/run` on a clean clone of commit 681cf04, 2026-12-20 08:07-09:20 on
 8 cores: 72 minutes, SIGNOFF OPEN (doc/design_review.rst, D10).

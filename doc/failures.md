@@ -125,7 +125,7 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   1e-12 C) on the PGA's start-up switching; a small change of the time steps (another maximum
   step, another end time, chgtol 1e-13) ran the same sample through. **Fix:** benches/ngrun.py
   runs such a transient again at chgtol 1e-13, then at ngspice's default 1e-14, keeping the
-  failed log beside it. Open for the next issue: a start-up that ngspice takes at 1e-12.
+  failed log beside it. Left open then: a start-up that ngspice takes at 1e-12.
 - **Symptom:** CI's sign-off run did not finish within its 120 minutes. **Cause:** each offset
   transient took about 127 s with eight running at once, 85% of the chip's simulated time is
   offset runs, and about 150 of a clock period's 200 time points sit in the 10 ns after its two
