@@ -11,10 +11,12 @@ co-simulation that did not load (design review D9).
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 ROOT = os.getcwd()
+SEQ = "build/rtl/nashrx_seq.vvp"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # solver and transient tolerances, loosest first. Rung 0 (the offset runs): half the time points
 # of rung 2, and within 0.15 mV of reltol 1e-4 (chgtol 3e-12 C) on the six samples of four corners
@@ -74,6 +76,10 @@ def run(deck, tag, params, want):
     # $TAG: the run's own name, for a file that the deck writes (two runs of one bench may run
     # at once)
     deck_text = deck_text.replace("$ROOT", ROOT).replace("$TAG", tag)
+    # ngspice lowercases the netlist, sim_args too: the top level names the compiled sequencer
+    # by a bare lowercase name, which is copied into the run folder
+    if os.path.basename(SEQ) in deck_text:
+        shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
     proc, text, log = simulate(folder, tag, deck_text)
     # A transient that ngspice stops with 'timestep too small' is made again one step further
     # down LADDER; each failed log stays beside the run as NAME.rungN.log. In the CI run of

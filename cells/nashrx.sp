@@ -42,5 +42,5 @@ aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_rdy]
 .model seq_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
 * 0.3 ns edges: a 1.2 V cell driving one level shifter's input
 .model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
-.model nashrx_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nashrx_seq.vvp"]
+.model nashrx_seq_rtl d_cosim simulation="ivlng" sim_args=["nashrx_seq.vvp"]
 .ends nashrx
