@@ -268,6 +268,8 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   release (above) and an active operating point that converges or not with small changes of a
   device size (the input pair's finger count decided it in one bench). **Fix:** the tree went
   back to the first cut until both are mended; the redesign stays in the history.
+
+## Bench paths
 - **Symptom:** from a clone in a folder whose name has capitals, every chip bench lost its
   co-simulation ("/work/ci_run2/build/rtl/nashrx_seq.vvp: Unable to open input file"), and
   rdy never rose. **Cause:** ngspice lowercases the netlist, sim_args too. **Fix:**
