@@ -1,11 +1,4 @@
-* nashrx: the low-voltage receiver channel, top level.
-* Wires the six blocks, the level shifters and the sequencer. The sequencer is the
-* SystemVerilog of rtl/nashrx_seq.sv, compiled by `make rtl` and simulated here by d_cosim in
-* Icarus until its gate netlist exists; XSPICE bridges stand for the 1.2 V cells' pins.
-*
-* pins: vdd vss (3.0-3.6 V), vddl (1.08-1.32 V), hp_ip hp_in (plate current), hp_sp hp_sn
-* (plate sense), iref (10 uA in), clk pd code2 code1 code0 (vddl logic in), rdy (vddl logic
-* out), outp outn (differential output, CM about 1.9 V, +-1 V full scale).
+* nashrx: the receiver channel, blocks, level shifters and the sequencer (RTL in d_cosim)
 .subckt nashrx vdd vss vddl hp_ip hp_in hp_sp hp_sn iref clk pd code2 code1 code0 rdy outp outn
 
 * ---- analog chain
@@ -43,4 +36,38 @@ aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_rdy]
 * 0.3 ns edges: a 1.2 V cell driving one level shifter's input
 .model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 .model nashrx_seq_rtl d_cosim simulation="ivlng" sim_args=["nashrx_seq.vvp"]
+
+* ---- wire loads between the blocks, estimated routes on a 600 x 400 um macro
+Cw_sp   hp_sp   vss 20f  ; wire load, 200 um from the plate pads to the preamp
+Cw_sn   hp_sn   vss 20f  ; wire load, 200 um
+Cw_ip   hp_ip   vss 20f  ; wire load, 200 um
+Cw_in   hp_in   vss 20f  ; wire load, 200 um
+Cw_prp  pre_p   vss 8f   ; wire load, 80 um, preamp to hpf
+Cw_prn  pre_n   vss 8f   ; wire load, 80 um
+Cw_hpp  hpf_p   vss 5f   ; wire load, 50 um, hpf to PGA
+Cw_hpn  hpf_n   vss 5f   ; wire load, 50 um
+Cw_vcm  vcm     vss 10f  ; wire load, 100 um
+Cw_pgp  pga_p   vss 10f  ; wire load, 100 um, PGA to demodulator
+Cw_pgn  pga_n   vss 10f  ; wire load, 100 um
+Cw_dmp  dem_p   vss 10f  ; wire load, 100 um, demodulator to AAF
+Cw_dmn  dem_n   vss 10f  ; wire load, 100 um
+Cw_op   outp    vss 20f  ; wire load, 200 um to the pad
+Cw_on   outn    vss 20f  ; wire load, 200 um
+Cw_ibp  ib_pre  vss 15f  ; wire load, 150 um of bias line
+Cw_ibg  ib_pga  vss 30f  ; wire load, 300 um
+Cw_iba  ib_aaf  vss 40f  ; wire load, 400 um
+Cw_en   en      vss 80f  ; wire load, 800 um to every block
+Cw_enb  enb     vss 10f  ; wire load, 100 um
+Cw_ph   ph      vss 20f  ; wire load, 200 um, shifter to demodulator
+Cw_ck   ck      vss 20f  ; wire load, 200 um
+Cw_hold hold    vss 20f  ; wire load, 200 um
+Cw_shrt short   vss 30f  ; wire load, 300 um to the AAF
+Cw_g2   g2      vss 20f  ; wire load, 200 um to the PGA
+Cw_g1   g1      vss 20f  ; wire load, 200 um
+Cw_g0   g0      vss 20f  ; wire load, 200 um
+Cw_g2b  g2b     vss 20f  ; wire load, 200 um
+Cw_g1b  g1b     vss 20f  ; wire load, 200 um
+Cw_g0b  g0b     vss 20f  ; wire load, 200 um
+Cw_stp  stopped vss 10f  ; wire load, 100 um
+
 .ends nashrx

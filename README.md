@@ -21,11 +21,27 @@ from power-down in a fixed time.
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/` (one a file; the reason for each size
-stands beside the device), wired with the sequencer in `cells/nashrx.sp`. The sequencer is
-`rtl/nashrx_seq.sv`, simulated inside the decks by ngspice's d_cosim with Icarus. The plate,
-bond wires and chip harness of the benches are `benches/plate.sp`, `benches/bondwires.sp` and
-`benches/harness.sp`. `doc/design_review.rst` is the project's review table (each review
-finding with its failing case, fix and test), `doc/failures.md` the design failures met.
+stands beside the device, and each routed net carries its estimated wire load), wired with the
+sequencer in `cells/nashrx.sp`. The sequencer is `rtl/nashrx_seq.sv`, simulated inside the decks
+by ngspice's d_cosim with Icarus. The plate, bond wires and chip harness of the benches are
+`benches/plate.sp`, `benches/bondwires.sp` and `benches/harness.sp`. `doc/design_review.rst` is
+the project's review table (each review finding with its failing case, fix and test),
+`doc/failures.md` the design failures met, `doc/crossed.md` the last run of `make crossed`.
+
+## Pins
+
+| pin | level | function |
+|---|---|---|
+| vdd, vss | 3.0-3.6 V | analog rail and ground |
+| vddl | 1.08-1.32 V | the sequencer's logic rail |
+| hp_ip, hp_in | 0.15-1.9 V | plate current terminals, 2 mA out of hp_ip |
+| hp_sp, hp_sn | 1.0 V +-11% CM | plate sense terminals, into the preamplifier |
+| iref | about 0.85 V | 10 uA reference current in |
+| clk | vddl logic | the link's 2 MHz chopping clock; its phase is the demodulation phase |
+| pd | vddl logic | power-down, active high |
+| code[2:0] | vddl logic | PGA code, 0 = 21 dB to 7 = 43.2 dB |
+| rdy | vddl logic | high once the channel is released and the clock runs |
+| outp, outn | CM about 2.0 V | +-1 V differential at full scale, into 10 pF and 100 kOhm a leg |
 
 ## Results
 
@@ -62,16 +78,19 @@ after `make test`; CI prints them.
 On a fresh machine of this kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45,
 Icarus Verilog and `signoff` installed), from the project's folder:
 
-    bash .ci/run          # set up: installs what the tests use (Debian packages, numpy), then runs make test
-    make test             # test again: the sign-off run, about 75 minutes on 8 cores
+    bash .ci/run          # set up: installs what the tests use, then runs make test
+    make test             # test again: the sign-off run
 
-`make test` is the sign-off run, `signoff run signoff/nashrx.toml`. The project needs
-`signoff`, the machine's sign-off command: its last line decides, and only `SIGNOFF PASS` is
-signed off (`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`).
+`make test` runs `signoff run signoff/crossed.toml` (block benches at the crossings of process
+against supply, temperature and passives) and then `signoff run signoff/nashrx.toml` (every
+row at the five corners). The project needs `signoff`, the machine's sign-off command: its last
+line decides, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`).
 
 The designer's targets:
 
     make typ CODE=7       # the whole channel at typical: full-scale output at CODE
     make corners CODE=7   # full scale at the five corners, then the 30-sample mismatch run of offset
     make wake             # power-down release to a settled output, at every corner
+    make crossed          # the short block benches at the crossings, recorded in doc/crossed.md
     make test             # the sign-off run that CI makes
