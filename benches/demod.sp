@@ -39,15 +39,21 @@ meas tran t_x_fall when v(xdm.x)={vdd/2} fall=3
 meas tran t_s_rise when v(xdm.s)={vdd/2} rise=4
 meas tran t_stopped when v(stopped)={vdd/2} rise=1 from=4.2u
 meas tran t_restart when v(stopped)={vdd/2} fall=1 from=7.2u
+meas tran st_run max v(stopped) from=1.2u to=4.2u
+meas tran st_back max v(stopped) from=7.9u to=8.2u
+meas tran w_run max v(xdm.w) from=1.2u to=4.2u
 let gap1 = (t_x_rise - t_s_fall)*1e9
 let gap2 = (t_s_rise - t_x_fall)*1e9
 let gap_min_ns = min(gap1, gap2)
 let dc_pass_pct = 100*dmean/0.1
 let stop_detect_us = (t_stopped - 4.2u)*1e6
 let restart_us = (t_restart - 7.2u)*1e6
+let run_stopped_v = max(st_run, st_back)
 echo "gap_min_ns = $&gap_min_ns"
 echo "dc_pass_pct = $&dc_pass_pct"
 echo "stop_detect_us = $&stop_detect_us"
 echo "restart_us = $&restart_us"
+echo "run_stopped_v = $&run_stopped_v"
+echo "w_run_v = $&w_run"
 .endc
 .end

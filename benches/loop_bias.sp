@@ -11,14 +11,14 @@ ven en 0 {vdd}
 venb enb 0 0
 iref 0 iref 10u
 riref iref 0 100meg
-xb vdd 0 en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
+xb vdd 0 en enb vdd 0 iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
 
 * the real plate, the preamp on its sense terminals, loaded by the hpf and the pga at code 7
 xpl hp_ip hp_in hp_sp hp_sn fld plate vos=800u
 vfld fld 0 0
 xp vdd 0 en hp_sp hp_sn pre_p pre_n ib_pre preamp
 xhpf pre_p pre_n hpf_p hpf_n vcm hpf
-xpga vdd 0 en hpf_p hpf_n pga_p pga_n vdd vdd vdd 0 0 0 ib_pga vcm pga
+xpga vdd 0 en 0 vdd 0 hpf_p hpf_n pga_p pga_n vdd vdd vdd 0 0 0 ib_pga vcm pga
 cpp pga_p 0 0.5p
 cpn pga_n 0 0.5p
 XMda ib_aaf ib_aaf vdd vdd sg13_hv_pmos w=10u l=2u

@@ -15,7 +15,7 @@ ven en 0 {vdd}
 venb enb 0 0
 iref 0 iref 10u
 vddb vddb 0 {vdd}
-xbias vddb vss en enb iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
+xbias vddb vss en enb vddb vss iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
 xplate hp_ip hp_in hp_sp hp_sn 0 plate vos=0
 XMdp ib_pre ib_pre vddb vddb sg13_hv_pmos w=4u l=1u
 
@@ -25,7 +25,7 @@ rsp pc hinp 10k
 rsn pc hinn 10k
 
 xhpf hinp hinn pinp pinn vcm hpf
-xpga vdd vss en pinp pinn outp outn vdd vdd vdd vss vss vss ib vcm pga
+xpga vdd vss en vss vdd vss pinp pinn outp outn vdd vdd vdd vss vss vss ib vcm pga
 
 * demodulator in its straight phase, clock stopped, then the aaf with its chip load
 vph ph 0 0

@@ -15,7 +15,7 @@ ven en 0 {vdd}
 venb enb 0 0
 iref 0 iref 10u
 vddb vddb 0 {vdd}
-xbias vddb vss en enb iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
+xbias vddb vss en enb vddb vss iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
 xplate hp_ip hp_in hp_sp hp_sn 0 plate vos=0
 XMdp ib_pre ib_pre vddb vddb sg13_hv_pmos w=4u l=1u
 XMda ib_aaf ib_aaf vddb vddb sg13_hv_pmos w=4u l=1u
@@ -28,7 +28,7 @@ rsp ap hinp 10k
 rsn an hinn 10k
 
 xhpf hinp hinn pinp pinn vcm hpf
-xpga vdd vss en pinp pinn outp outn g2 g1 g0 g2b g1b g0b ib vcm pga
+xpga vdd vss en vss vdd vss pinp pinn outp outn g2 g1 g0 g2b g1b g0b ib vcm pga
 
 * demodulator switches and aaf input
 clp outp 0 0.5p

@@ -12,14 +12,14 @@ vrs  vrs  0 3.3
 iref vrs iref 10u
 ven  en   0 {vdd}
 venb enb  0 0
-xb vdd 0 en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
+xb vdd 0 en enb vdd 0 iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
 XMda ib_aaf ib_aaf vdd vdd sg13_hv_pmos w=4u l=1u
 xpl hp_ip hp_in hp_sp hp_sn fld plate vos=800u
 vfld fld 0 0
 xp vddp 0 en hp_sp hp_sn outp outn ib_pre preamp
 xhpf outp outn fp fn vcm hpf
 vddg vddg 0 {vdd}
-xpga vddg 0 en fp fn pgp pgn vddg vddg vddg 0 0 0 ib_pga vcm pga
+xpga vddg 0 en 0 vddg 0 fp fn pgp pgn vddg vddg vddg 0 0 0 ib_pga vcm pga
 clp pgp 0 0.5p
 cln pgn 0 0.5p
 * DM test current for the output admittance

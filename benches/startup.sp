@@ -18,7 +18,25 @@ cen  en  0 20f
 cenb enb 0 20f
 ven  enx 0 pwl(0 0 {2u+3u*ramp} {ramp*vdd/2} {2.002u+7.998u*ramp} {vdd})
 venb enbx 0 pwl(0 {vdd*(1-ramp)} {2u+3u*ramp} {vdd*(1-ramp)} {2.002u+7.998u*ramp} 0)
-xb vdd 0 en enb iref hpi hni ipre ipga iaaf hall_bias
+* the sequencer's start-up phases, 1.5, 2 and 3.5 us after en as its clk counts them; with vdd
+* ramped they are already released, as when the logic ran before vdd came up
+.param t1={3.5u} t2={4u} t3={5.5u}
+rsu1b su1b su1bx 1k
+rsu2  su2  su2x  1k
+rsu2b su2b su2bx 1k
+rsu3  su3  su3x  1k
+rsu3b su3b su3bx 1k
+vsu1b su1bx 0 pwl(0 {vdd*(1-ramp)} {t1+(5u-t1)*ramp} {vdd*(1-ramp)} {t1+0.002u+(9.998u-t1)*ramp} 0)
+vsu2  su2x  0 pwl(0 0 {t2+(5u-t2)*ramp} {ramp*vdd/2} {t2+0.002u+(9.998u-t2)*ramp} {vdd})
+vsu2b su2bx 0 pwl(0 {vdd*(1-ramp)} {t2+(5u-t2)*ramp} {vdd*(1-ramp)} {t2+0.002u+(9.998u-t2)*ramp} 0)
+vsu3  su3x  0 pwl(0 0 {t3+(5u-t3)*ramp} {ramp*vdd/2} {t3+0.002u+(9.998u-t3)*ramp} {vdd})
+vsu3b su3bx 0 pwl(0 {vdd*(1-ramp)} {t3+(5u-t3)*ramp} {vdd*(1-ramp)} {t3+0.002u+(9.998u-t3)*ramp} 0)
+csu1b su1b 0 20f
+csu2  su2  0 10f
+csu2b su2b 0 10f
+csu3  su3  0 20f
+csu3b su3b 0 20f
+xb vdd 0 en enb su2 su2b iref hpi hni ipre ipga iaaf hall_bias
 vpi  hpi  hp_ip 0
 vhn  hp_in hni 0
 vpre ipre_p ipre 0
@@ -28,7 +46,7 @@ xpl hp_ip hp_in hp_sp hp_sn fld plate vos=800u
 vfld fld 0 0
 xp vdd 0 en hp_sp hp_sn pre_p pre_n ipre_p preamp
 xhpf pre_p pre_n hpf_p hpf_n vcm hpf
-xpga vdd 0 en hpf_p hpf_n pga_p pga_n vdd vdd vdd 0 0 0 ipga_p vcm pga
+xpga vdd 0 en su1b su3 su3b hpf_p hpf_n pga_p pga_n vdd vdd vdd 0 0 0 ipga_p vcm pga
 rdp pga_p dem_p 2k
 rdn pga_n dem_n 2k
 xaaf vdd 0 en dem_p dem_n outp outn 0 iaaf_p aaf

@@ -1,5 +1,5 @@
 * hall_bias: plate bias (2 mA, sense CM held at iref x 100 kOhm) and the channel's 10 uA currents
-.subckt hall_bias vdd vss en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf
+.subckt hall_bias vdd vss en enb su2 su2b iref hp_ip hp_in ib_pre ib_pga ib_aaf
 
 * reference from iref
 XMi   iref iref vss vss sg13_hv_nmos w=5u l=2u            ; diode, about 0.85 V at 10 uA; L=2u for mirror accuracy
@@ -39,30 +39,16 @@ XMsd  so enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: OTA output and s
 * pd: with source and sink off the plate floated on leakage and the pd operating point failed
 XMpz  hp_in enb vss vss sg13_hv_nmos w=1u l=0.45u         ; pd: plate to vss; minimum, it carries only leakage
 
-* Start-up: a replica presets the sink's gate (so, with Cc) while the source ramps, so the plate's CM rises to
-* about its final value instead of to vdd. The replica must let go of so before its feed stops,
-* or it pulls so down and the plate jumps to the rail: XMrc opens on ys, then XMrs on yt.
-XRsu  en yc vss rppd w=0.5u l=1920u                       ; 1 MOhm
-XCsu  yc vss cap_cmim w=44.7u l=44.7u                     ; 3 pF: RC 3 us, the pulse ends about 2 us after en
-* long-L first inverter, loaded: the slow RC into a chain of minimum inverters stopped the
-* transient at the cold corners where the chain flipped
-XMya  ya yc vdd vdd sg13_hv_pmos w=1u l=2u                ; trip near vdd/2 against XMyb
-XMyb  ya yc vss vss sg13_hv_nmos w=0.5u l=2u
-XCya  ya vss cap_cmim w=6u l=6u                           ; 54 fF
-XMyc  yd ya vdd vdd sg13_hv_pmos w=1u l=0.4u              ; minimum inverters: sharp edges in order
-XMyd  yd ya vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMye  ys yd vdd vdd sg13_hv_pmos w=1u l=0.4u              ; ys high in pd and during the pulse
-XMyf  ys yd vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMyg  yt ys vdd vdd sg13_hv_pmos w=1u l=0.4u              ; yt low in pd and during the pulse
-XMyh  yt ys vss vss sg13_hv_nmos w=0.5u l=0.45u
+* Start-up: a replica presets the sink's gate (so, with Cc) while the source ramps, so the plate's
+* CM rises to about its final value instead of to vdd. su2 (from the sequencer, 2 us after en)
+* opens the tie and stops the feed at once: the replica is a diode of its own, so neither order
+* of the two edges moves so.
 XMrp  rp pg vdd vdd sg13_hv_pmos w=40u l=1u ng=20         ; 20 units, 200 uA: x12 is 2.4 mA, above the 2 mA even with the OTA pulling 20 uA
 XMzr  rp enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: feed node to vss, else held by leakage alone
-XMrs  rp yt rd vdd sg13_hv_pmos w=4u l=0.4u               ; feed switch
-XMrd  rd so vss vss sg13_hv_nmos w=10u l=0.45u            ; one finger of XMsk (a 3u finger ran 26:1, not 40:1); holds rd at vss after
-XMrc  rd ys so vss sg13_hv_nmos w=2u l=0.45u              ; ties the replica to so, and through XRbk to sg
-* Between XMrc opening and XMrs closing, the 200 uA feed has only rd to charge; on its few fF it
-* flew to vdd in picoseconds and the transient stopped there at the cold corners
-XCrd  rd vss cap_cmim w=18u l=18u                         ; 0.5 pF: rd moves under 0.1 V in that gap
+XMrs  rp su2 rd vdd sg13_hv_pmos w=4u l=0.4u              ; feed switch
+XMrd  rd rd vss vss sg13_hv_nmos w=10u l=0.45u            ; one finger of XMsk (a 3u finger ran 26:1, not 40:1)
+XMrc  rd su2b so vss sg13_hv_nmos w=2u l=0.45u            ; ties the replica to so, and through XRbk to sg
+XMrz  rd su2 vss vss sg13_hv_nmos w=1u l=0.45u            ; after the release: rd to vss, not left on the diode's leakage
 
 * beta multiplier, 10 uA: gm of XMb1 = 2(1-1/sqrt(K))/Rb
 XMb1  n1 n1 vss vss sg13_hv_nmos w=10u l=2u               ; diode; L=2u against supply sensitivity
@@ -92,11 +78,6 @@ Cw_ot     ot     vss 3f    ; wire load, 30 um
 Cw_da     da     vss 3f    ; wire load, 30 um
 Cw_so     so     vss 5f    ; wire load, 50 um
 Cw_sg     sg     vss 15f   ; wire load, 150 um
-Cw_yc     yc     vss 3f    ; wire load, 30 um
-Cw_ya     ya     vss 2f    ; wire load, 20 um
-Cw_yd     yd     vss 2f    ; wire load, 20 um
-Cw_ys     ys     vss 5f    ; wire load, 50 um
-Cw_yt     yt     vss 3f    ; wire load, 30 um
 Cw_rp     rp     vss 3f    ; wire load, 30 um
 Cw_rd     rd     vss 3f    ; wire load, 30 um
 Cw_n1     n1     vss 8f    ; wire load, 80 um
@@ -107,5 +88,7 @@ Cw_ib_pre ib_pre vss 5f    ; wire load, 50 um
 Cw_ib_pga ib_pga vss 5f    ; wire load, 50 um
 Cw_ib_aaf ib_aaf vss 5f    ; wire load, 50 um
 Cw_en     en     vss 30f   ; wire load, 300 um
+Cw_su2    su2    vss 10f   ; wire load, 100 um
+Cw_su2b   su2b   vss 10f   ; wire load, 100 um
 Cw_enb    enb    vss 30f   ; wire load, 300 um
 .ends hall_bias

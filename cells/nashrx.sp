@@ -2,10 +2,10 @@
 .subckt nashrx vdd vss vddl hp_ip hp_in hp_sp hp_sn iref clk pd code2 code1 code0 rdy outp outn
 
 * ---- analog chain
-xbias vdd vss en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
+xbias vdd vss en enb su2 su2b iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
 xpre  vdd vss en hp_sp hp_sn pre_p pre_n ib_pre preamp
 xhpf  pre_p pre_n hpf_p hpf_n vcm hpf
-xpga  vdd vss en hpf_p hpf_n pga_p pga_n g2 g1 g0 g2b g1b g0b ib_pga vcm pga
+xpga  vdd vss en su1b su3 su3b hpf_p hpf_n pga_p pga_n g2 g1 g0 g2b g1b g0b ib_pga vcm pga
 xdem  vdd vss pga_p pga_n dem_p dem_n ph hold ck stopped demod
 xaaf  vdd vss en dem_p dem_n outp outn short ib_aaf aaf
 
@@ -20,6 +20,10 @@ xls_sh  vddl vdd vss short_n_l short_n short     lvlshift
 xls_g2  vddl vdd vss g2_l      g2      g2b       lvlshift
 xls_g1  vddl vdd vss g1_l      g1      g1b       lvlshift
 xls_g0  vddl vdd vss g0_l      g0      g0b       lvlshift
+* start-up phases: with vddl absent their outputs sit low, the start-up state
+xls_s1  vddl vdd vss su1_l     su1_nc  su1b      lvlshift
+xls_s2  vddl vdd vss su2_l     su2     su2b      lvlshift
+xls_s3  vddl vdd vss su3_l     su3     su3b      lvlshift
 
 * ---- 3.3 V to 1.2 V: the clock watch's stopped
 xld_st  vddl vss stopped stopped_l lvldown
@@ -27,9 +31,9 @@ xld_st  vddl vss stopped stopped_l lvldown
 * ---- sequencer (1.2 V). Inputs and outputs in the module's port order, vectors MSB first.
 aseq_in  [clk pd stopped_l code2 code1 code0] [d_clk d_pd d_st d_c2 d_c1 d_c0] seq_adc
 aseq [d_clk d_pd d_st d_c2 d_c1 d_c0]
-+    [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_rdy] nashrx_seq_rtl
-aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_rdy]
-+        [ph_l ck_l en_l hold_n_l short_n_l g2_l g1_l g0_l rdy] seq_dac
++    [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_su3 d_su2 d_su1 d_rdy] nashrx_seq_rtl
+aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_su3 d_su2 d_su1 d_rdy]
++        [ph_l ck_l en_l hold_n_l short_n_l g2_l g1_l g0_l su3_l su2_l su1_l rdy] seq_dac
 * one threshold, no unknown band: a clock passing through an X band would clock the flip-flops
 * twice (0 to x and x to 1 are both rising edges)
 .model seq_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
@@ -69,5 +73,10 @@ Cw_g2b  g2b     vss 20f  ; wire load, 200 um
 Cw_g1b  g1b     vss 20f  ; wire load, 200 um
 Cw_g0b  g0b     vss 20f  ; wire load, 200 um
 Cw_stp  stopped vss 10f  ; wire load, 100 um
+Cw_s1b  su1b    vss 20f  ; wire load, 200 um to the PGA
+Cw_s2   su2     vss 10f  ; wire load, 100 um to the plate bias
+Cw_s2b  su2b    vss 10f  ; wire load, 100 um
+Cw_s3   su3     vss 20f  ; wire load, 200 um to the PGA
+Cw_s3b  su3b    vss 20f  ; wire load, 200 um
 
 .ends nashrx

@@ -1,5 +1,5 @@
 * pga: 21 to 43.2 dB in 3.17 dB steps at 2 MHz, two degenerated stages with an AC link
-.subckt pga vdd vss en inp inn outp outn g2 g1 g0 g2b g1b g0b ib vcm
+.subckt pga vdd vss en su1b su3 su3b inp inn outp outn g2 g1 g0 g2b g1b g0b ib vcm
 
 * enable
 XMI1 enb en vss vss sg13_hv_nmos w=1u l=0.45u           $ minimum inverter
@@ -86,34 +86,17 @@ XCKb d1b g2b_ cap_cmim w=44.7u l=44.7u
 XRKa g2a vb2 vss rppd w=0.5u l=1031.33u                 $ 530 kOhm
 XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
 
-* start-up: xb is high in pd and for ~1.5 us after en. Both stages stay off meanwhile (their tail
-* gates held at vss, and every PMOS share follows its tails and its pair's input), while the inputs and
-* the link settle with their far sides tied. Then the tails ramp up through their RCs with their
-* shares in proportion, the servo starting from its sense preset to vref, and the ties fade out.
-XRP en x vss rppd w=0.5u l=1040u                        $ 540 kOhm with 4 pF: 1.1-1.8 us, past 4 hpf taus
-XCP x vss cap_cmim w=51.6u l=51.6u                      $ 4 pF
-* the first inverter of each RC timer is long-L and loaded: a slow RC into a chain of minimum
-* inverters stopped the transient at the cold corners where the chain flipped
-XMP7 xb x vdd vdd sg13_hv_pmos w=1u l=2u                $ trip near vdd/2
-XMN7 xb x vss vss sg13_hv_nmos w=0.5u l=2u
-XCxb xb vss cap_cmim w=6u l=6u                          $ 54 fF
-XRXS xb xbs vss rppd w=0.5u l=1540u                     $ 800 kOhm with 4 pF: ties and preset let go ~2 us after the tails start, once they are up
-XCXS xbs vss cap_cmim w=51.6u l=51.6u                   $ 4 pF
-XMH1 nt1 xb vss vss sg13_hv_nmos w=1u l=0.45u           $ holds both stages' tails off: the preamp's start-up step then moves no current
-XMH2 nb2 xb vss vss sg13_hv_nmos w=2u l=0.45u
-XSIN inp xbd inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
-XSGa g2a xbd vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
-XSGb g2b_ xbd vb2 vss sg13_hv_nmos w=4u l=0.45u
-XMP9 xi1 xbs vdd vdd sg13_hv_pmos w=1u l=2u             $ xbn = not xbs through three stages: a slow edge there left the preset half on and stalled the time steps
-XMN9 xi1 xbs vss vss sg13_hv_nmos w=0.5u l=2u
-XCxi1 xi1 vss cap_cmim w=6u l=6u                        $ 54 fF
-XMP10 xi2 xi1 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMN10 xi2 xi1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMP11 xbn xi2 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMN11 xbn xi2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMP12 xbd xbn vdd vdd sg13_hv_pmos w=2u l=0.4u          $ xbd = xbs, sharp: switches at their threshold for microseconds also stalled the steps
-XMN12 xbd xbn vss vss sg13_hv_nmos w=1u l=0.45u
-XSOa ocm xbn oc1 vdd sg13_hv_pmos w=20u l=0.4u          $ presets the servo sense to vref, so the shares start near their need; ~10 mV drop at 6 uA
+* start-up, ordered by the sequencer: su1b is high in pd and for 1.5 us after en, and su3b until
+* 3.5 us. Both stages stay off meanwhile (their tail gates held at vss, and every PMOS share
+* follows its tails and its pair's input), while the inputs and the link settle with their far
+* sides tied. Then the tails ramp up through their RCs with their shares in proportion, and at
+* su3 the ties let go and the servo starts from its sense preset to vref.
+XMH1 nt1 su1b vss vss sg13_hv_nmos w=1u l=0.45u           $ holds both stages' tails off: the preamp's start-up step then moves no current
+XMH2 nb2 su1b vss vss sg13_hv_nmos w=2u l=0.45u
+XSIN inp su3b inn vss sg13_hv_nmos w=4u l=0.45u          $ shorts the hpf outputs: the preamp's start-up step dies here
+XSGa g2a su3b vb2 vss sg13_hv_nmos w=4u l=0.45u          $ ties the link to vb2, ~1 kOhm with 3 pF
+XSGb g2b_ su3b vb2 vss sg13_hv_nmos w=4u l=0.45u
+XSOa ocm su3 oc1 vdd sg13_hv_pmos w=20u l=0.4u          $ presets the servo sense to vref, so the shares start near their need; ~10 mV drop at 6 uA
 XSOb oc1 enb vref vdd sg13_hv_pmos w=20u l=0.4u         $ open in pd: no path from the outputs into the vref ladder
 
 * stage 2 (g2), output CM servo
@@ -156,6 +139,9 @@ Cw_vcm vcm vss 30f                                      $ wire load, 300 um to t
 Cw_ib ib vss 20f                                        $ wire load, 200 um
 Cw_en en vss 20f                                        $ wire load, 200 um
 Cw_enb enb vss 30f                                      $ wire load, 300 um
+Cw_su1b su1b vss 20f                                    $ wire load, 200 um to both tails' holds
+Cw_su3 su3 vss 5f                                       $ wire load, 50 um
+Cw_su3b su3b vss 20f                                    $ wire load, 200 um to the input and link ties
 Cw_g0 g0 vss 15f                                        $ wire load, 150 um
 Cw_g1 g1 vss 15f                                        $ wire load, 150 um
 Cw_g2 g2 vss 15f                                        $ wire load, 150 um
@@ -182,11 +168,6 @@ Cw_k2a k2a vss 10f                                      $ wire load, 100 um
 Cw_k2b k2b vss 10f                                      $ wire load, 100 um
 Cw_s2a s2a vss 5f                                       $ wire load, 50 um
 Cw_s2b s2b vss 5f                                       $ wire load, 50 um
-Cw_xb xb vss 10f                                        $ wire load, 100 um
-Cw_xbs xbs vss 15f                                      $ wire load, 150 um
-Cw_xbn xbn vss 5f                                       $ wire load, 50 um
-Cw_xbd xbd vss 15f                                      $ wire load, 150 um
-Cw_x x vss 5f                                           $ wire load, 50 um
 Cw_oc1 oc1 vss 5f                                       $ wire load, 50 um
 Cw_so so vss 5f                                         $ wire load, 50 um
 Cw_st st vss 3f                                         $ wire load, 30 um
