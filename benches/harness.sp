@@ -46,7 +46,10 @@ vclkr clkr cvss pulse(0 {vddl} {tclk+nclk*500n+tgap} 1n 1n 249n 500n)
 vfld fld fldr pulse({bfs} {-bfs} {tclk-tlead} 1n 1n 249n 500n {nclk})
 vfldr fldr 0 pulse(0 {-2*bfs} {tclk-tlead+nclk*500n+tgap} 1n 1n 249n 500n)
 .endif
-vpd pd cvss pwl(0 {vddl} {tpd} {vddl} {tpd+2n} 0)
+* pd: high from the start. Icarus sees no rising edge of pd at time 0, so the sequencer's flops
+* stayed unknown until clocked (ck unknown, its level shifter's input at half vddl); a 2 ns low
+* pulse at 2 ns, with no clock edge inside it, gives the asynchronous clear its edge
+vpd pd cvss pwl(0 {vddl} 2n {vddl} 2.2n 0 4n 0 4.2n {vddl} {tpd} {vddl} {tpd+2n} 0)
 vc2 c2 cvss {vddl*floor(code/4)}
 vc1 c1 cvss {vddl*(floor(code/2)-2*floor(code/4))}
 vc0 c0 cvss {vddl*(code-2*floor(code/2))}

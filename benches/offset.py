@@ -4,9 +4,6 @@
 Prints vos_pos_mv (plate offset +800 uV), vos_neg_mv (-800 uV) and vos_diff_mv = (pos - neg)/2,
 the part that only clock-synchronous modulation of the plate current or the preamplifier gain
 can make (design review D9). Both runs share the sample's mismatch draw (same header and seed).
-When ngrun had to run one of the two again at another rung of its ladder of tolerances,
-vos_diff_mv also holds the numerical difference between the two settings (within 0.15 mV on the
-six samples where reltol 2e-4 and 1e-4 were compared).
 """
 from ngrun import run
 

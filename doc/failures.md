@@ -275,3 +275,34 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   rdy never rose. **Cause:** ngspice lowercases the netlist, sim_args too. **Fix:**
   benches/ngrun.py copies the compiled sequencer into each run folder, and the top level names
   it there by a bare lowercase name.
+
+## Chip transients at one tolerance setting (fifth pass)
+- **Symptom:** with the RC timers still in the cells, the transient of slow_cold sample 1 ran
+  through or stopped depending on which timer edge was held, and the clock watch's stopped sat
+  at 0.75 V just before one stop. **Cause:** each 2 ns discharge pulse of the watch, through
+  2u stacks, took only about 0.6 V from its 2.6 pF at slow_cold, so w settled on the inverter's
+  threshold and stopped hovered mid-rail into the sequencer's input. **Fix:** 4u stacks for a
+  5-15 ns pulse, which empty Cw at every edge (w at most 0.30-0.54 V while the clock runs), and a
+  Schmitt trigger on w; row demod_watch_run.
+- **Symptom:** the plate bias's and the PGA's RC timers flipped chains of minimum inverters on
+  slow edges; moving those edges moved the stops. **Fix:** the start-up order comes from the
+  sequencer: su1 (3 clock cycles after en) releases the PGA's tails, su2 (4) the plate bias's
+  sink preset, su3 (7) the PGA's input and link ties and its servo preset. The plate bias's
+  replica is a diode of its own, so su2 opens its tie and stops its feed at once with no order
+  between the two edges.
+- **Symptom:** with both, 2 of 10 slow_cold and 4 of 10 fast_cold mismatch samples of a 6 us
+  start-up run of the offset deck still stopped ("timestep too small", cause unrecorded), at en
+  and 4-7 ns after falling clock edges; the stop times did not move with itl4 = 40 or
+  pivtol = 1e-20. With the sequencer's outputs replaced by their recorded waveforms (no
+  co-simulation), 3 of 20 stopped, naming the bond wire's node xh.xbw.nvdd1. **Cause:** the
+  macro had no supply decoupling: the bench's 2 nH bond wires (design review D9) against the
+  chip's few pF rang near 1 GHz at every clock edge and at en. **Fix:** 45 pF of MIM from vdd to
+  vss and 9.6 pF from vddl to vss in the top level, each in series with a few Ohm of rppd that
+  damps it against the bond wires' 4 nH loop (Q about 2). 19 of the 20 then ran through, each
+  in about 30% less time.
+- **Symptom:** the twentieth stopped in power-down, 0.46 us in. **Cause:** Icarus sees no rising
+  edge of pd at time 0, so the sequencer's flops stayed unknown until clocked: in every run ck
+  was unknown from the first clock edge to the first falling one, its level shifter's input sat
+  at half vddl, and the latch flipped late and fired the clock watch in power-down. **Fix:** the
+  harness gives pd a 2 ns low pulse at 2 ns, with no clock edge inside it, so the asynchronous
+  clear has its edge. With the decoupling and the pulse, all 20 ran through.
