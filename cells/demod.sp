@@ -58,8 +58,8 @@ XMhs_n outp hold  outn vss sg13_hv_nmos w=8u l=0.45u
 XMhs_p outp holdb outn vdd sg13_hv_pmos w=20u l=0.4u
 
 * clock watch: Cw charges through Rw; every edge of ck fires a discharge through a two-NMOS
-* stack for the slow inverter's delay. stopped = w above the Schmitt trigger's upper threshold:
-* no ck edge for about 0.5 RwCw. ck static (power-down: low) leaves w at vdd and no static path.
+* stack for the slow inverter's delay. stopped = w above the inverter's threshold: no ck edge
+* for about 0.5 RwCw. ck static (power-down: low) leaves w at vdd and no static path.
 * A 2 ns pulse through 2u stacks took only 0.6 V an edge at slow_cold: w settled on the
 * inverter's threshold and stopped hovered mid-rail.
 XMc1n ckb ck vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -78,14 +78,9 @@ XMr2a w  ckb  r2 vss sg13_hv_nmos w=4u l=0.45u
 XMr2b r2 ckd  vss vss sg13_hv_nmos w=4u l=0.45u
 XRw vdd w vss rppd w=0.5u l=1385u                  ; 720 kOhm
 XCw w vss cap_cmim w=41.6u l=41.6u                 ; 2.6 pF: RC 1.87 us
-* Schmitt trigger, long L: little crossbar current while w ramps, and sharp edges into the
-* sequencer's input however slowly w moves
-XMt1p t1 w  vdd vdd sg13_hv_pmos w=1u l=2u
-XMt2p wb w  t1  vdd sg13_hv_pmos w=1u l=2u
-XMt3p t1 wb vss vdd sg13_hv_pmos w=0.5u l=2u       ; feedback: lower threshold
-XMt1n t2 w  vss vss sg13_hv_nmos w=2u l=1u
-XMt2n wb w  t2  vss sg13_hv_nmos w=2u l=1u
-XMt3n t2 wb vdd vss sg13_hv_nmos w=0.5u l=2u       ; feedback: upper threshold
+* long-L first inverter: little crossbar current while w ramps
+XMw1n wb w vss vss sg13_hv_nmos w=0.5u l=2u
+XMw1p wb w vdd vdd sg13_hv_pmos w=1u l=2u
 XMw2n stopped wb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMw2p stopped wb vdd vdd sg13_hv_pmos w=1u l=0.4u
 

@@ -43,13 +43,11 @@ aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_su3 d_su2 d_su1 d_r
 
 * ---- supply decoupling. Without it the rails rang at about 1 GHz on the package's bond wires
 * at every clock edge and at en. The series rppd damps the decap against the bond wires'
-* 4 nH loop (Q about 2).
-XCdv1 vdd vdx cap_cmim w=100u l=100u     ; 15 pF
-XCdv2 vdd vdx cap_cmim w=100u l=100u     ; 15 pF
-XCdv3 vdd vdx cap_cmim w=100u l=100u     ; 15 pF: 45 pF, 9 Ohm against 4 nH
-XRdv  vdx vss vss rppd w=40u l=0.8u      ; about 4 Ohm
-XCdl  vddl vlx cap_cmim w=80u l=80u      ; 9.6 pF: 20 Ohm against 4 nH
-XRdl  vlx vss vss rppd w=20u l=0.8u      ; about 8 Ohm
+* 4 nH loop (Q about 1).
+XCdv1 vdd vdx cap_cmim w=100u l=100u m=12  ; 180 pF: 4.7 Ohm against 4 nH
+XRdv  vdx vss vss rppd w=80u l=0.8u        ; about 2 Ohm
+XCdl  vddl vlx cap_cmim w=80u l=80u m=3    ; 29 pF: 12 Ohm against 4 nH
+XRdl  vlx vss vss rppd w=40u l=0.8u        ; about 4 Ohm
 
 * ---- wire loads between the blocks, estimated routes on a 600 x 400 um macro
 Cw_sp   hp_sp   vss 20f  ; wire load, 200 um from the plate pads to the preamp

@@ -282,8 +282,9 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   at 0.75 V just before one stop. **Cause:** each 2 ns discharge pulse of the watch, through
   2u stacks, took only about 0.6 V from its 2.6 pF at slow_cold, so w settled on the inverter's
   threshold and stopped hovered mid-rail into the sequencer's input. **Fix:** 4u stacks for a
-  5-15 ns pulse, which empty Cw at every edge (w at most 0.30-0.54 V while the clock runs), and a
-  Schmitt trigger on w; row demod_watch_run.
+  5-15 ns pulse, which empty Cw at every edge (w at most 0.30-0.54 V while the clock runs); row
+  demod_watch_run. A Schmitt trigger on w was tried and dropped: its positive feedback left the
+  operating points of the loops and demod benches to ngspice's transient fallback.
 - **Symptom:** the plate bias's and the PGA's RC timers flipped chains of minimum inverters on
   slow edges; moving those edges moved the stops. **Fix:** the start-up order comes from the
   sequencer: su1 (3 clock cycles after en) releases the PGA's tails, su2 (4) the plate bias's
@@ -306,3 +307,13 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   at half vddl, and the latch flipped late and fired the clock watch in power-down. **Fix:** the
   harness gives pd a 2 ns low pulse at 2 ns, with no clock edge inside it, so the asynchronous
   clear has its edge. With the decoupling and the pulse, all 20 ran through.
+- **Symptom:** over the whole 14.5 us offset transient, 3 of 6 fast_cold samples still stopped,
+  10.2-14.5 us in, at clock edges after the release; all 4 slow_cold samples ran through. With
+  the recorded sequencer waveforms in place of the co-simulation, one stopped at 9.95 us naming
+  the bond wire's node, and with the bond wire given 0.2 pF it named the vdd pad. **Cause:** the
+  45 pF decoupling still let each clock edge ring the rails against the bond wires. **Fix:**
+  180 pF from vdd to vss behind about 2 Ohm (Q about 1) and 29 pF from vddl to vss; the three
+  fast_cold samples then ran through, and 7 of 8 fast_cold samples ran the whole transient (the
+  eighth stopped at 1.02 us, in the bias cores' start). **Open:** the stops left are counted:
+  benches/ngrun.py runs a stopped transient once more at a tighter setting and the bench prints
+  reruns; row offset_one_setting holds the offset runs to none (design review R2).
