@@ -25,23 +25,37 @@ XMZSB sb enb vss vss sg13_hv_nmos w=1u l=0.45u          $ replica sources
 XMZSF sf enb vss vss sg13_hv_nmos w=1u l=0.45u
 XMZST st enb vss vss sg13_hv_nmos w=1u l=0.45u
 
+* Constant-gm core of the stage-1 pair's own device (L, density, cascoded drain), so that the
+* tails give gm x R that holds over temperature and supply; ib only starts it.
+XMCa na na vss vss sg13_hv_nmos w=5u l=0.45u            $ 20 uA at M1's 4.1 uA/um
+XMCk dk na sk vss sg13_hv_nmos w=20u l=0.45u ng=4       $ K = 4
+XMCc nk nc dk vss sg13_hv_nmos w=5u l=0.45u            $ cascode: K's drain at XMCa's, and vdd out of the core
+XMCd nc nc na vss sg13_hv_nmos w=5u l=0.45u            $ cascode gate, XMCc's replica
+XRCk sk vss vss rppd w=1u l=18u                         $ Rb
+XMQk nk nk vdd vdd sg13_hv_pmos w=32u l=8u ng=2         $ mirror diode, 20 uA
+XMQa nc nk vdd vdd sg13_hv_pmos w=32u l=8u ng=2
+XMSp na ib vdd vdd sg13_hv_pmos w=1u l=8u               $ start-up: 0.16 uA from ib into the diode, 1% of the core, so no zero-current state
+XMEQ nk en vdd vdd sg13_hv_pmos w=1u l=0.4u             $ pd: core gate lines to their rails
+XMZA na enb vss vss sg13_hv_nmos w=1u l=0.45u
+XMZD dk enb vss vss sg13_hv_nmos w=1u l=0.45u
+
 * bias from ib (10 uA sunk by hall_bias)
 XMP0 ib ib vdd vdd sg13_hv_pmos w=16u l=2u              $ ib diode, unit 16u/2u per 10 uA: L=2u so the copies ignore vdd
-XMP1 nb ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA
+XMP1 nb nk vdd vdd sg13_hv_pmos w=16u l=8u              $ 10 uA from the gm core
 XMN0 nb nb vss vss sg13_hv_nmos w=4u l=1u               $ stage-1 tail unit, 4u/1u per 10 uA
 XRN1 nb nt1 vss rppd w=0.5u l=778u                      $ 400 kOhm into ~1.1 pF of tail gate: stage 1 ramps over ~0.5 us, gently for the link
 XMNB sb nt1 vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA, a tail unit at the tails' Vds
 XMVBa pb1 inp sb vss sg13_hv_nmos w=1.17u l=0.45u       $ half M1 replicas: the stage-1 PMOS share flows only once the pair conducts
 XMVBb pb1 inn sb vss sg13_hv_nmos w=1.17u l=0.45u
 XMPB pb1 pb1 vdd vdd sg13_hv_pmos w=8u l=1u             $ stage-1 PMOS unit, 8u/1u per 10 uA
-XMP6 nb2 ib vdd vdd sg13_hv_pmos w=64u l=2u ng=4        $ 40 uA: keeps nb2 stiff while the tail gates charge
+XMP6 nb2 nk vdd vdd sg13_hv_pmos w=80u l=8u ng=5        $ 2.5 x the core, 40 uA: keeps nb2 stiff while the tail gates charge
 XMN6 nb2 nb2 vss vss sg13_hv_nmos w=64u l=4u ng=4       $ stage-2 tail unit 16u/4u per 10 uA, low Vov: tails saturated at 0.3 V
 XRN2 nb2 nt2 vss rppd w=0.5u l=38.5u                    $ 20 kOhm into the 35 pF of tail gate: the tails and their shares ramp together over ~1 us
 XMP2 vcm ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA into the vcm replica
 XMV1 vcm vcm sv1 vss sg13_hv_nmos w=2.33u l=0.45u       $ M1a at its current density (300 uA : 10 uA)
 XRV1 sv1 vss vss rppd w=0.5u l=77.71u                   $ 40 kOhm: stage-1 sources at 0.4 V, vcm ~1.24 V
 XCV1 vcm vss cap_cmim w=26u l=26u                       $ 1 pF against CM kicks
-XMP3 vb2 ib vdd vdd sg13_hv_pmos w=32u l=2u ng=2        $ 20 uA: recharges the link in ~0.4 us during start-up
+XMP3 vb2 nk vdd vdd sg13_hv_pmos w=40u l=8u ng=2        $ 1.25 x the core, 20 uA: recharges the link in ~0.4 us during start-up; I x Rv2 follows the tails' Vdsat
 XMV2 vb2 vb2 sv2 vss sg13_hv_nmos w=4.14u l=0.8u        $ M2a at its current density (600 uA : 20 uA)
 XRV2 sv2 vss vss rppd w=1u l=58.25u                     $ 15 kOhm: stage-2 sources at 0.3 V
 XCV2 vb2 vss cap_cmim w=26u l=26u                       $ 1 pF
@@ -81,10 +95,10 @@ XS1CZ m3c g0b m3b vss sg13_hv_nmos w=1u l=0.45u         $ holds m3c while g0 = 0
 XR1Cb m3b s1b vss rppd w=1u l=1.10u
 
 * AC link, 100 kHz
-XCKa d1a g2a cap_cmim w=44.7u l=44.7u                   $ 3 pF, ~10x the stage-2 input
-XCKb d1b g2b_ cap_cmim w=44.7u l=44.7u
-XRKa g2a vb2 vss rppd w=0.5u l=1031.33u                 $ 530 kOhm
-XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
+XCKa d1a g2a cap_cmim w=63.2u l=63.2u                   $ 6 pF, ~20x the stage-2 input: the link's loss spreads with the MIM corner
+XCKb d1b g2b_ cap_cmim w=63.2u l=63.2u
+XRKa g2a vb2 vss rppd w=0.5u l=515.4u                   $ 265 kOhm, 100 kHz; half the length of before, half its substrate capacitance
+XRKb g2b_ vb2 vss rppd w=0.5u l=515.4u
 
 * start-up, ordered by the sequencer: su1b is high in pd and for 1.5 us after en, and su3b until
 * 3.5 us. Both stages stay off meanwhile (their tail gates held at vss, and every PMOS share
@@ -104,8 +118,8 @@ XM2a k2a g2a s2a vss sg13_hv_nmos w=124u l=0.8u ng=8    $ 600 uA, gm ~4.2 mS; +-
 XM2b k2b g2b_ s2b vss sg13_hv_nmos w=124u l=0.8u ng=8
 XMC2a outp vcas k2a vss sg13_hv_nmos w=70u l=0.45u ng=7 $ PMOS shares enter below it: ~2 V of Vsd left at full swing
 XMC2b outn vcas k2b vss sg13_hv_nmos w=70u l=0.45u ng=7
-XRL2a vdd outp vss rppd w=2u l=38.44u                   $ 5 kOhm: tau2 2.8 ns; w=2u for 0.15% mismatch
-XRL2b vdd outn vss rppd w=2u l=38.44u
+XRL2a vdd outp vss rppd w=2u l=41.39u                   $ 5.4 kOhm: tau2 3 ns; w=2u for 0.15% mismatch
+XRL2b vdd outn vss rppd w=2u l=41.39u
 XMT2a s2a nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60    $ 600 uA split tail, 60 units: its mismatch goes to the output
 XMT2b s2b nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60
 XR2H s2a s2b vss rppd w=1u l=25.99u                     $ 6.74 kOhm: g2 = 0, 12.68 dB below g2 = 1
@@ -179,6 +193,11 @@ Cw_sv2 sv2 vss 3f                                       $ wire load, 30 um
 Cw_q q vss 5f                                           $ wire load, 50 um
 Cw_qg qg vss 5f                                         $ wire load, 50 um
 Cw_vdd2 vdd2 vss 5f                                     $ wire load, 50 um
+Cw_na na vss 3f                                         $ wire load, 30 um
+Cw_nc nc vss 3f                                         $ wire load, 30 um
+Cw_nk nk vss 20f                                        $ wire load, 200 um to the tail references
+Cw_dk dk vss 2f                                         $ wire load, 20 um
+Cw_sk sk vss 2f                                         $ wire load, 20 um
 Cw_c1a c1a vss 3f                                       $ wire load, 30 um
 Cw_c1b c1b vss 3f                                       $ wire load, 30 um
 .ends pga
