@@ -25,63 +25,47 @@ XMZSB sb enb vss vss sg13_hv_nmos w=1u l=0.45u          $ replica sources
 XMZSF sf enb vss vss sg13_hv_nmos w=1u l=0.45u
 XMZST st enb vss vss sg13_hv_nmos w=1u l=0.45u
 
-* Constant-gm core of the stage-1 pair's own device (L, density, cascoded drain), so that the
-* tails give gm x R that holds over temperature and supply; ib only starts it.
-XMCa na na vss vss sg13_hv_nmos w=5u l=0.45u            $ 16 uA at typ, M1's 3.1 uA/um
-XMCk dk na sk vss sg13_hv_nmos w=20u l=0.45u ng=4       $ K = 4
-XMCc nk nc dk vss sg13_hv_nmos w=5u l=0.45u            $ cascode: K's drain at XMCa's, and vdd out of the core
-XMCd nc nc na vss sg13_hv_nmos w=5u l=0.45u            $ cascode gate, XMCc's replica
-XRCk sk vss vss rppd w=1u l=21.2u                       $ Rb, 5.55 kOhm
-XRCh sk vss vss rhigh w=0.5u l=11.5u                    $ 31 kOhm across Rb: its -2300 ppm/K lifts the hot gain
-XMQk nk nk vdd vdd sg13_hv_pmos w=32u l=8u ng=2         $ mirror diode; L=8u, as every copy of nk, against vdd
-XMQa nc nk vdd vdd sg13_hv_pmos w=32u l=8u ng=2
-XMSp na ib vdd vdd sg13_hv_pmos w=1u l=8u               $ start-up: 0.16 uA of ib into the diode, so no zero-current state
-XMEQ nk en vdd vdd sg13_hv_pmos w=1u l=0.4u             $ pd: core gate lines to their rails
-XMZA na enb vss vss sg13_hv_nmos w=1u l=0.45u
-XMZD dk enb vss vss sg13_hv_nmos w=1u l=0.45u
-XMZC nc enb vss vss sg13_hv_nmos w=1u l=0.45u
-
 * bias from ib (10 uA sunk by hall_bias)
 XMP0 ib ib vdd vdd sg13_hv_pmos w=16u l=2u              $ ib diode, unit 16u/2u per 10 uA: L=2u so the copies ignore vdd
-XMP1 nb nk vdd vdd sg13_hv_pmos w=16u l=8u              $ half the core, 8 uA at typ
-XMN0 nb nb vss vss sg13_hv_nmos w=4u l=1u               $ stage-1 tail unit, 4u/1u
+XMP1 nb ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA
+XMN0 nb nb vss vss sg13_hv_nmos w=4u l=1u               $ stage-1 tail unit, 4u/1u per 10 uA
 XRN1 nb nt1 vss rppd w=0.5u l=778u                      $ 400 kOhm into ~1.1 pF of tail gate: stage 1 ramps over ~0.5 us, gently for the link
-XMNB sb nt1 vss vss sg13_hv_nmos w=4u l=1u               $ a tail unit at the tails' Vds
+XMNB sb nt1 vss vss sg13_hv_nmos w=4u l=1u               $ 10 uA, a tail unit at the tails' Vds
 XMVBa pb1 inp sb vss sg13_hv_nmos w=1.17u l=0.45u       $ half M1 replicas: the stage-1 PMOS share flows only once the pair conducts
 XMVBb pb1 inn sb vss sg13_hv_nmos w=1.17u l=0.45u
-XMPB pb1 pb1 vdd vdd sg13_hv_pmos w=8u l=1u             $ stage-1 PMOS unit, 8u/1u
-XMP6 nb2 nk vdd vdd sg13_hv_pmos w=80u l=8u ng=5        $ 2.5 x the core, 39 uA at typ: keeps nb2 stiff while the tail gates charge
-XMN6 nb2 nb2 vss vss sg13_hv_nmos w=64u l=4u ng=4       $ stage-2 tail unit 16u/4u, low Vov: tails saturated at 0.3 V
+XMPB pb1 pb1 vdd vdd sg13_hv_pmos w=8u l=1u             $ stage-1 PMOS unit, 8u/1u per 10 uA
+XMP6 nb2 ib vdd vdd sg13_hv_pmos w=64u l=2u ng=4        $ 40 uA: keeps nb2 stiff while the tail gates charge
+XMN6 nb2 nb2 vss vss sg13_hv_nmos w=64u l=4u ng=4       $ stage-2 tail unit 16u/4u per 10 uA, low Vov: tails saturated at 0.3 V
 XRN2 nb2 nt2 vss rppd w=0.5u l=38.5u                    $ 20 kOhm into the 35 pF of tail gate: the tails and their shares ramp together over ~1 us
 XMP2 vcm ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA into the vcm replica
-XMV1 vcm vcm sv1 vss sg13_hv_nmos w=2.33u l=0.45u       $ M1a replica, 10 uA of ib
+XMV1 vcm vcm sv1 vss sg13_hv_nmos w=2.33u l=0.45u       $ M1a at its current density (300 uA : 10 uA)
 XRV1 sv1 vss vss rppd w=0.5u l=77.71u                   $ 40 kOhm: stage-1 sources at 0.4 V, vcm ~1.24 V
 XCV1 vcm vss cap_cmim w=26u l=26u                       $ 1 pF against CM kicks
-XMP3 vb2 nk vdd vdd sg13_hv_pmos w=40u l=8u ng=2        $ 1.25 x the core, 20 uA at typ: recharges the link in ~0.8 us during start-up
-XMV2 vb2 vb2 sv2 vss sg13_hv_nmos w=4.14u l=0.8u        $ M2a at its current density, both from the core
-XRV2 sv2 vss vss rppd w=1u l=64.2u                      $ 16.5 kOhm: stage-2 sources at 0.33 V, rising with the core current as the tails' Vdsat does
+XMP3 vb2 ib vdd vdd sg13_hv_pmos w=32u l=2u ng=2        $ 20 uA: recharges the link in ~0.4 us during start-up
+XMV2 vb2 vb2 sv2 vss sg13_hv_nmos w=4.14u l=0.8u        $ M2a at its current density (600 uA : 20 uA)
+XRV2 sv2 vss vss rppd w=1u l=58.25u                     $ 15 kOhm: stage-2 sources at 0.3 V
 XCV2 vb2 vss cap_cmim w=26u l=26u                       $ 1 pF
 * CM reference: vref = (I Rs + m Vgs + k vdd)/(1 + k); I Rs rises with temperature, Vgs falls
 XMP4 vc1 ib vdd vdd sg13_hv_pmos w=16u l=2u              $ 10 uA constant-gm
 XRC1 vc1 vref vss rppd w=0.5u l=29.06u                  $ 15 kOhm: stage-1 cascode gate at vref + 0.15 V
 XRV vdd2 vref vss rppd w=0.5u l=1044u                   $ 543 kOhm: k = Rs/Rv = 0.099
 XMRV vdd2 enb vdd vdd sg13_hv_pmos w=1u l=0.4u          $ cuts Rv in pd
-XRREFa vref vcas vss rppd w=0.5u l=7.7u                 $ 4 kOhm: stage-2 cascode gate at vref - 0.05 V, room for M2 at the hot corners' tail current
-XRREFb vcas q vss rppd w=0.5u l=95.6u                   $ 49.7 kOhm: Rs 53.7 kOhm in all
+XRREFa vref vcas vss rppd w=0.5u l=22.9u                $ 11.9 kOhm: stage-2 cascode gate at vref - 0.15 V
+XRREFb vcas q vss rppd w=0.5u l=80.4u                   $ 41.8 kOhm: Rs 53.7 kOhm in all
 XMR1 q qg vss vss sg13_hv_nmos w=40u l=2u               $ Vgs multiplier, ~11 uA at Vov ~0.1 V
 XRMa q qg vss rppd w=0.5u l=635u                        $ 330 kOhm
 XRMb qg vss vss rppd w=0.5u l=769u                      $ 400 kOhm: m = 1.825
 
 * stage 1 (g1 g0)
-XM1a c1a inp s1a vss sg13_hv_nmos w=70u l=0.45u ng=7    $ 220 uA, gm 2.6 mS at typ; Cin 111 fF a leg for the hpf divider
+XM1a c1a inp s1a vss sg13_hv_nmos w=70u l=0.45u ng=7    $ 300 uA, gm ~3 mS; Cin 111 fF a leg for the hpf divider
 XM1b c1b inn s1b vss sg13_hv_nmos w=70u l=0.45u ng=7
 XMC1a d1a vc1 c1a vss sg13_hv_nmos w=40u l=0.45u ng=4   $ no Miller on Cgd1
 XMC1b d1b vc1 c1b vss sg13_hv_nmos w=40u l=0.45u ng=4
-XRL1a vdd d1a vss rppd w=0.5u l=32.75u                  $ 16.9 kOhm: tau1 3.3 ns with the link
-XRL1b vdd d1b vss rppd w=0.5u l=32.75u
-XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23    $ 23 of the 30 tail units: RL1 drops ~0.85 V
+XRL1a vdd d1a vss rppd w=0.5u l=33.92u                  $ 17.5 kOhm: tau1 3.3 ns with the link
+XRL1b vdd d1b vss rppd w=0.5u l=33.92u
+XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23    $ 230 of the 300 uA: RL1 drops ~1 V
 XMB1b d1b pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23
-XMT1a s1a nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30     $ split tail, 30 units: 220 uA at typ, 145-370 uA over the corners
+XMT1a s1a nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30     $ 300 uA split tail, 30 units
 XMT1b s1b nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30
 XR10 s1a s1b vss rppd w=1u l=9.45u                      $ 2.48 kOhm: code 0
 XR1Aa s1a m1a vss rppd w=1u l=6.78u                     $ g0 branch, 2x 1.79 kOhm
@@ -97,10 +81,10 @@ XS1CZ m3c g0b m3b vss sg13_hv_nmos w=1u l=0.45u         $ holds m3c while g0 = 0
 XR1Cb m3b s1b vss rppd w=1u l=1.10u
 
 * AC link, 100 kHz
-XCKa d1a g2a cap_cmim w=63.2u l=63.2u                   $ 6 pF, ~20x the stage-2 input: the link's loss spreads with the MIM corner
-XCKb d1b g2b_ cap_cmim w=63.2u l=63.2u
-XRKa g2a vb2 vss rppd w=0.5u l=515.4u                   $ 265 kOhm: 100 kHz with 6 pF
-XRKb g2b_ vb2 vss rppd w=0.5u l=515.4u
+XCKa d1a g2a cap_cmim w=44.7u l=44.7u                   $ 3 pF, ~10x the stage-2 input
+XCKb d1b g2b_ cap_cmim w=44.7u l=44.7u
+XRKa g2a vb2 vss rppd w=0.5u l=1031.33u                 $ 530 kOhm
+XRKb g2b_ vb2 vss rppd w=0.5u l=1031.33u
 
 * start-up, ordered by the sequencer: su1b is high in pd and for 1.5 us after en, and su3b until
 * 3.5 us. Both stages stay off meanwhile (their tail gates held at vss, and every PMOS share
@@ -116,34 +100,34 @@ XSOa ocm su3 oc1 vdd sg13_hv_pmos w=20u l=0.4u          $ presets the servo sens
 XSOb oc1 enb vref vdd sg13_hv_pmos w=20u l=0.4u         $ open in pd: no path from the outputs into the vref ladder
 
 * stage 2 (g2), output CM servo
-XM2a k2a g2a s2a vss sg13_hv_nmos w=124u l=0.8u ng=8    $ 570 uA, gm 4.1 mS at typ; +-0.75 V a leg needs I2 RL2 ~3 V
+XM2a k2a g2a s2a vss sg13_hv_nmos w=124u l=0.8u ng=8    $ 600 uA, gm ~4.2 mS; +-0.75 V a leg needs I2 RL2 ~3 V
 XM2b k2b g2b_ s2b vss sg13_hv_nmos w=124u l=0.8u ng=8
 XMC2a outp vcas k2a vss sg13_hv_nmos w=70u l=0.45u ng=7 $ PMOS shares enter below it: ~2 V of Vsd left at full swing
 XMC2b outn vcas k2b vss sg13_hv_nmos w=70u l=0.45u ng=7
-XRL2a vdd outp vss rppd w=2u l=41.39u                   $ 5.4 kOhm: tau2 3 ns; w=2u for 0.15% mismatch
-XRL2b vdd outn vss rppd w=2u l=41.39u
-XMT2a s2a nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60    $ split tail, 60 units (370-940 uA over the corners): its mismatch goes to the output
+XRL2a vdd outp vss rppd w=2u l=38.44u                   $ 5 kOhm: tau2 2.8 ns; w=2u for 0.15% mismatch
+XRL2b vdd outn vss rppd w=2u l=38.44u
+XMT2a s2a nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60    $ 600 uA split tail, 60 units: its mismatch goes to the output
 XMT2b s2b nt2 vss vss sg13_hv_nmos w=960u l=4u ng=60
-XR2H s2a s2b vss rppd w=1u l=21.66u                     $ 5.63 kOhm: g2 = 0, with the tails' gds and drain capacitance across it
+XR2H s2a s2b vss rppd w=1u l=25.99u                     $ 6.74 kOhm: g2 = 0, 12.68 dB below g2 = 1
 XR2La s2a m4a vss rppd w=2u l=3.55u                     $ g2 branch, 2x 475 Ohm: gm2 Rs/2 ~2
 XS2 m4a g2 m4b vss sg13_hv_nmos w=120u l=0.45u ng=12    $ ~10 Ohm, counted in its branch
 XR2Lb m4b s2b vss rppd w=2u l=3.55u
 * PMOS shares below the cascode, each a fixed fraction of the stage-2 tail reference
-XMNF sf nt2 vss vss sg13_hv_nmos w=16u l=4u             $ 1 tail unit
+XMNF sf nt2 vss vss sg13_hv_nmos w=16u l=4u             $ 1 tail unit, 10 uA
 XMGF pf2 vb2 sf vss sg13_hv_nmos w=2.07u l=0.8u         $ M2 replica on vb2: no share before the stage-2 gates are up
 XMPF pf2 pf2 vdd vdd sg13_hv_pmos w=16u l=2u            $ fixed-share unit
-XMF2a k2a pf2 vdd vdd sg13_hv_pmos w=96u l=2u ng=6      $ fixed share, a tenth of the tail; L=2u for mismatch
+XMF2a k2a pf2 vdd vdd sg13_hv_pmos w=96u l=2u ng=6      $ 60 uA fixed share, a tenth of the tail; L=2u for mismatch
 XMF2b k2b pf2 vdd vdd sg13_hv_pmos w=96u l=2u ng=6
 XRCa outn ocm vss rppd w=0.5u l=778.33u                 $ 400 kOhm CM sense, 0.1 dB of load on RL2
 XRCb outp ocm vss rppd w=0.5u l=778.33u
 XCS ocm vss cap_cmim w=51.6u l=51.6u                    $ 4 pF: the servo's dominant pole, 200 kHz
 XRT ocm ocg vss rppd w=0.5u l=19.4u                     $ 10 kOhm test point: benches/loop_servo.sp breaks the loop across it
-XMOT st nt2 vss vss sg13_hv_nmos w=32u l=4u ng=2        $ servo tail, 2 tail units
+XMOT st nt2 vss vss sg13_hv_nmos w=32u l=4u ng=2        $ 20 uA servo tail, 2 tail units
 XMGS so vb2 st vss sg13_hv_nmos w=4.14u l=0.8u          $ M2 replica on vb2, likewise
 XMO1 vdd ocg so vss sg13_hv_nmos w=20u l=1u ng=2        $ weak inversion: the share goes from 0 to 30 x 20 uA within ~0.2 V
 XMO2 ps vref so vss sg13_hv_nmos w=20u l=1u ng=2
 XMO3 ps ps vdd vdd sg13_hv_pmos w=8u l=2u               $ servo diode
-XMS2a k2a ps vdd vdd sg13_hv_pmos w=240u l=2u ng=12     $ servo share, 30 x the diode: up to the whole tail, never more
+XMS2a k2a ps vdd vdd sg13_hv_pmos w=240u l=2u ng=12     $ servo share, 30 x the diode: up to 600 uA, never more than the tails can take
 XMS2b k2b ps vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 
 * wire loads, ~0.1 fF per um of route
@@ -195,11 +179,6 @@ Cw_sv2 sv2 vss 3f                                       $ wire load, 30 um
 Cw_q q vss 5f                                           $ wire load, 50 um
 Cw_qg qg vss 5f                                         $ wire load, 50 um
 Cw_vdd2 vdd2 vss 5f                                     $ wire load, 50 um
-Cw_na na vss 3f                                         $ wire load, 30 um
-Cw_nc nc vss 3f                                         $ wire load, 30 um
-Cw_nk nk vss 20f                                        $ wire load, 200 um to the tail references
-Cw_dk dk vss 2f                                         $ wire load, 20 um
-Cw_sk sk vss 2f                                         $ wire load, 20 um
 Cw_c1a c1a vss 3f                                       $ wire load, 30 um
 Cw_c1b c1b vss 3f                                       $ wire load, 30 um
 .ends pga
