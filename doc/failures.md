@@ -317,3 +317,14 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   eighth stopped at 1.02 us, in the bias cores' start). **Open:** the stops left are counted:
   benches/ngrun.py runs a stopped transient once more at a tighter setting and the bench prints
   reruns; row offset_one_setting holds the offset runs to none (design review R2).
+
+## PGA, a constant-gm core of its own pair's device (fifth pass)
+- **Symptom:** in block runs the core held code 7 within 42.44-43.69 dB at every corner and
+  crossing, but in the chip the PGA's outputs stayed at vdd after the release at typ, slow_hot,
+  slow_cold and fast_cold (full scale about 1e-12 V); only fast_hot worked. **Cause:** the
+  block benches start from an operating point, which lands on the running state; from power-down
+  the core stays at zero current, because its start-up current went into the diode under the
+  cascode, whose gate node had no current of its own. **Fix:** open: with the start current moved
+  to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
+  with slaved shares; the core stays on branch wt-pga2.
+
