@@ -317,6 +317,12 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   eighth stopped at 1.02 us, in the bias cores' start). **Open:** the stops left are counted:
   benches/ngrun.py runs a stopped transient once more at a tighter setting and the bench prints
   reruns; row offset_one_setting holds the offset runs to none (design review R2).
+- **Symptom:** in the CI run of this tree, 14 of the first 29 typ samples had a transient stop,
+  several at the same time (13.2031 us, and 10.2031 us), 3 ns after a rising clock edge, while
+  the sequencer's bridge outputs for ph and ck were still ramping into their level shifters; the
+  reruns at the tighter setting ran through. **Cause:** not found; that the stop time repeats
+  across mismatch samples ties it to the co-simulation's event times rather than to a node of
+  one sample. **Fix:** open (design review R2); counted by row offset_one_setting.
 
 ## PGA, a constant-gm core of its own pair's device (fifth pass)
 - **Symptom:** in block runs the core held code 7 within 42.44-43.69 dB at every corner and
