@@ -339,8 +339,10 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
 - **Symptom:** its sign-off run on a clean clone of commit e4a1903 (the fifth pass above,
   2026-12-20 23:13 onwards) measured full scale at typ 1.072 V against the locked 0.95-1.05 V,
   which the first cut meets (1.015 V); fast_hot 0.961 V and slow_hot 0.991 V, where the first
-  cut gave 0.773 V and 0.874 V. 31 of its 150 offset samples (19 at typ) needed the rerun at the
-  tighter setting; the offset run alone took 656 core-minutes. **Cause:** the redesign's gains
+  cut gave 0.773 V and 0.874 V. 22 of its 150 offset samples (31 transients, 19 of them at typ)
+  needed the rerun at the tighter setting; the offset run alone took 656 core-minutes. At typ the
+  wake, supply and full-scale runs failed: their power-down operating point was found only by
+  ngspice's transient fallback. The run ended SIGNOFF FAIL after 129 minutes. **Cause:** the redesign's gains
   sit about 0.6 dB above the first cut's at typ; the stops left are not found (above). **Fix:**
   the tree went back to the first cut again, so that no met row is lost; the redesign with the
   fifth pass is in the history (commits c46e8b3 to 5d402aa). Next: trim the code-7 gain at typ
