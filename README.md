@@ -37,7 +37,7 @@ the tree yet, because its start-up does not run at one tolerance setting;
 `doc/design_review.rst` gives its figures and what it still misses. Its second pass (commits
 c46e8b3 to 5d402aa: the analog start-up ordered by the sequencer, damped supply decoupling,
 the clock watch's discharge, an edge for pd's clear) is in the history too: its sign-off run
-met the full scale at fast_hot but gave 1.072 V at typ against 0.95-1.05 V, which the first
+(`bash .ci/run` on a clean clone of commit e4a1903, 2026-12-20 23:13-01:22, SIGNOFF FAIL) met the full scale at fast_hot but gave 1.072 V at typ against 0.95-1.05 V, which the first
 cut meets (`doc/failures.md`).
 
 | row | limit | figure | run |

@@ -317,7 +317,7 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   eighth stopped at 1.02 us, in the bias cores' start). **Open:** the stops left are counted:
   benches/ngrun.py runs a stopped transient once more at a tighter setting and the bench prints
   reruns; row offset_one_setting holds the offset runs to none (design review R2).
-- **Symptom:** in the CI run of this tree, 14 of the first 29 typ samples had a transient stop,
+- **Symptom:** in the sign-off run of commit e4a1903, 14 of the first 29 typ samples had a transient stop,
   several at the same time (13.2031 us, and 10.2031 us), 3 ns after a rising clock edge, while
   the sequencer's bridge outputs for ph and ck were still ramping into their level shifters; the
   reruns at the tighter setting ran through. **Cause:** not found; that the stop time repeats
@@ -334,7 +334,6 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
   with slaved shares; the core stays on branch wt-pga2.
 
-
 ## The redesign as a whole, second time
 - **Symptom:** its sign-off run on a clean clone of commit e4a1903 (the fifth pass above,
   2026-12-20 23:13 onwards) measured full scale at typ 1.072 V against the locked 0.95-1.05 V,
@@ -342,8 +341,8 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   cut gave 0.773 V and 0.874 V. 22 of its 150 offset samples (31 transients, 19 of them at typ)
   needed the rerun at the tighter setting; the offset run alone took 656 core-minutes. At typ the
   wake, supply and full-scale runs failed: their power-down operating point was found only by
-  ngspice's transient fallback. The run ended SIGNOFF FAIL after 129 minutes. **Cause:** the redesign's gains
-  sit about 0.6 dB above the first cut's at typ; the stops left are not found (above). **Fix:**
+  ngspice's transient fallback. The run ended SIGNOFF FAIL after 129 minutes. **Cause:** the
+  redesign's gains sit about 0.6 dB above the first cut's at typ; the stops left are not found (above). **Fix:**
   the tree went back to the first cut again, so that no met row is lost; the redesign with the
   fifth pass is in the history (commits c46e8b3 to 5d402aa). Next: trim the code-7 gain at typ
   by about 0.6 dB without leaving the corners' windows, and find the stops tied to the
