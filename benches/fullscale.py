@@ -40,8 +40,7 @@ def lead_sweep(path, t_lead_ns):
     return best, loss
 
 
-# the two releases run at once: each is a 46 us transient, and at the cold corners a rerun down
-# ngrun's ladder made them the longest bench of the sign-off run
+# the two releases run at once: each is a 46 us transient, the longest of the sign-off run
 with ThreadPoolExecutor(2) as pool:
     job1 = pool.submit(run, "benches/fullscale.sp", "release_a", {"t_rel": "2u"},
                        ["fs_v", "t_lead_ns", "trdy_us"])
@@ -54,3 +53,4 @@ print(f"fs_phase_err_pct = {100 * (r2['fs_v'] - r1['fs_v']) / r1['fs_v']:.4g}")
 print(f"tlead_best_ns = {best:.0f}")
 print(f"lead_loss_db = {loss:.4f}")
 print(f"trdy_us = {r1['trdy_us']:.5g}")
+print(f"reruns = {r1['reruns'] + r2['reruns']}")

@@ -8,6 +8,11 @@ with its .param lines set, runs ngspice in $SIGNOFF_DIR, and returns the figures
 ("name = number"). It stops the bench (non-zero exit) on an ngspice error, a failed measure, a
 missing figure, an operating point that ngspice could find only by its transient fallback, or a
 co-simulation that did not load (design review D9).
+
+A transient that stops with 'timestep too small' at the deck's own setting is run once more at
+the tighter FALLBACK, and counted: run() returns reruns = 1, the bench prints it, and the row
+offset_one_setting holds every offset transient to none (design review R2; open while any
+stops). The stopped log stays beside the run as NAME.stopped.log.
 """
 import os
 import re
@@ -17,18 +22,9 @@ import sys
 
 ROOT = os.getcwd()
 SEQ = "build/rtl/nashrx_seq.vvp"
+# tighter than every deck's own setting; a later .option line overrides an earlier one
+FALLBACK = ".option reltol=5e-5 chgtol=3e-13"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-# solver and transient tolerances, loosest first. Rung 0 (the offset runs): half the time points
-# of rung 2, and within 0.15 mV of reltol 1e-4 (chgtol 3e-12 C) on the six samples of four corners
-# where both ran through (typ, slow_cold, fast_hot, slow_hot; first cut, before the plate's
-# start-up switch). Rungs 1 and 4 only move the time steps, at the cost of the rung before:
-# rung 1 ran 7 of 8 typ runs through that had stopped at rung 0. Rung 2 is the setting of the
-# benches whose figures are ratios of two runs. KLU took 30% off an offset sample against the
-# default solver, but on fast_cold sample 16 it failed the operating point at reltol 1e-4
-# ('KLU Matrix is SINGULAR'), which the default solver found in 2.5 s: rung 3 and below use it.
-LADDER = ["klu reltol=2e-4 chgtol=1e-11", "klu reltol=1.9e-4 chgtol=1e-11",
-          "klu reltol=1e-4 chgtol=1e-12", "reltol=1e-4 chgtol=1e-12", "reltol=0.9e-4 chgtol=1e-12",
-          "reltol=1e-4 chgtol=1e-13", "reltol=1e-4 chgtol=1e-14"]
 
 
 def fail(msg):
@@ -63,10 +59,14 @@ def run(deck, tag, params, want):
             fail(f"{deck} has no single .param {name}")
         body[hits[0]] = f".param {name}={value}"
     # the deck's own includes (top level, plate, harness) are inlined, so that $ROOT in them
-    # (the sequencer's compiled RTL) is resolved; the cells come from $SIGNOFF_NETLIST
+    # (the sequencer's compiled RTL) is resolved; the leaf cells come from $SIGNOFF_NETLIST,
+    # which holds the extracted netlist of a drawn cell, so the deck's includes of them are dropped
+    leaf = set(re.findall(r"^\.subckt\s+(\S+)", cells, flags=re.M | re.I))
     inlined = []
     for line in body:
         m = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if m and m.group(1).startswith("cells/") and os.path.basename(m.group(1))[:-3] in leaf:
+            continue
         if m and not os.path.isabs(m.group(1)):
             with open(os.path.join(ROOT, m.group(1))) as f:
                 inlined.append(f.read())
@@ -81,24 +81,18 @@ def run(deck, tag, params, want):
     if os.path.basename(SEQ) in deck_text:
         shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
     proc, text, log = simulate(folder, tag, deck_text)
-    # A transient that ngspice stops with 'timestep too small' is made again one step further
-    # down LADDER; each failed log stays beside the run as NAME.rungN.log. In the CI run of
-    # 2026-12-20 (06:21) 90 of the 300 offset transients stopped at rung 0, 71 of them within
-    # 2 us (in the two runs looked at, the start-up of the PGA's second stage), most at the cold
-    # corners (slow_cold 36 of 60, fast_cold 34 of 60, typ 11, fast_hot 7, slow_hot 2). A deck
-    # names its first rung in its .option line.
-    rung = next((i for i, r in enumerate(LADDER) if f" {r}" in deck_text), None)
-    if rung is None:
-        fail(f"{deck}: its .option line names no rung of LADDER, so a stopped run could not be rerun")
-    while "Timestep too small" in text and rung + 1 < len(LADDER):
-        os.replace(log, log[:-4] + f".rung{rung}.log")
-        deck_text = deck_text.replace(f" {LADDER[rung]}", f" {LADDER[rung + 1]}")
-        rung += 1
+    reruns = 0
+    if "Timestep too small" in text:
+        os.replace(log, log[:-4] + ".stopped.log")
+        deck_text = deck_text.replace("\n.control\n", f"\n{FALLBACK}\n.control\n", 1)
+        if FALLBACK not in deck_text:
+            fail(f"{deck} has no .control line to put the fallback setting before")
         proc, text, log = simulate(folder, tag, deck_text)
+        reruns = 1
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
     for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted",
-                "mismatched XSPICE/co-simulator"):
+                "Timestep too small", "mismatched XSPICE/co-simulator"):
         if bad in text:
             fail(f"'{bad}' in {log}")
     figures = {}
@@ -112,6 +106,7 @@ def run(deck, tag, params, want):
     missing = [w for w in want if w not in figures]
     if missing:
         fail(f"{log} printed no {', '.join(missing)}")
+    figures["reruns"] = reruns
     return figures
 
 

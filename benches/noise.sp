@@ -1,43 +1,41 @@
 * preamp noise bench: input-referred noise density at 2 MHz, plate thermal noise excluded
 .include cells/hall_bias.sp
 .include cells/preamp.sp
+.include cells/hpf.sp
+.include cells/pga.sp
 .include benches/plate.sp
 
-* supplies: hall_bias and preamp on separate sources of the same {vdd} so that each current is seen
+* supplies
 vdd  vdd  0 {vdd}
 vddp vddp 0 {vdd}
-* iref from the bench's own supply, not vdd
+vddg vddg 0 {vdd}
 vrs  vrs  0 3.3
 iref vrs iref 10u
 ven  en   0 {vdd}
 venb enb  0 0
-xb vdd 0 en enb iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
-* stand-ins for the PMOS diodes that receive ib_pga and ib_aaf in the pga and aaf cells
-XMdg ib_pga ib_pga vdd vdd sg13_hv_pmos w=4u l=1u
+xb vdd 0 en enb vdd 0 iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
+* the aaf's bias diode
 XMda ib_aaf ib_aaf vdd vdd sg13_hv_pmos w=4u l=1u
-* plate with +800 uV offset; field node driven by an AC source for the gain
+
+* plate, +800 uV offset, field as the AC input
 xpl hp_ip hp_in hp_sp hp_sn fld plate vos=800u
 vfld fld 0 0 ac 1
 xp vddp 0 en hp_sp hp_sn outp outn ib_pre preamp
-* stand-in for the hpf and the pga input until cells/hpf.sp and cells/pga.sp exist:
-* series 2 pF into 160 kOhm to a 1.4 V source, 0.1 pF from that far node to vss, each leg
-cp  outp fp 2p
-rp  fp vcmx 160k
-cpp fp 0 0.1p
-cn  outn fn 2p
-rn  fn vcmx 160k
-cnn fn 0 0.1p
-vcmx vcmx 0 1.4
+
+* load as in the chip: hpf, pga at code 7 biased from ib_pga, demodulator and aaf input
+xhpf outp outn fp fn vcm hpf
+xpga vddg 0 en 0 vddg 0 fp fn pgp pgn vddg vddg vddg 0 0 0 ib_pga vcm pga
+clp pgp 0 0.5p
+cln pgn 0 0.5p
 
 .control
 op
-* a failed operating point leaves no vector v(outp): the next line then stops the bench with an error
+* a failed operating point leaves no vector v(outp): the next line then stops the bench
 let vo_p = v(outp)
 ac lin 1 2e6 2e6
 let h = abs(v(outp)-v(outn))/abs(v(hp_sp)-v(hp_sn))
-* output noise of the differential output, per source; the plate's four resistors are removed in
-* power (they are independent sources), what is left is referred to the plate sense terminals by the
-* in-circuit gain h. The figure holds the preamp and the hall_bias noise it sees (the latter is small).
+
+* plate resistors removed in power, the rest referred to the sense terminals by h
 noise v(outp,outn) vfld lin 1 2e6 2e6 1
 setplot noise1
 let vtot2 = onoise_spectrum^2
@@ -45,10 +43,24 @@ let vpl2 = onoise_r.xpl.r1^2 + onoise_r.xpl.r2^2 + onoise_r.xpl.r3^2 + onoise_r.
 let vn_2meg_nv = 1e9*sqrt(vtot2 - vpl2)/ac1.h
 let vn_plate_nv = 1e9*sqrt(vpl2)/ac1.h
 let vn_total_nv = 1e9*sqrt(vtot2)/ac1.h
+
+* shares of the preamp's own devices, referred likewise; the rppd share must not be zero
+let vpair2 = onoise_n.xp.xm1.nsg13_hv_pmos^2 + onoise_n.xp.xm2.nsg13_hv_pmos^2
+let vbl2 = onoise_n.xp.xmbl1.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2.nsg13_hv_nmos^2
+let vrl2 = onoise_n.xp.xrl1.nr1^2 + onoise_n.xp.xrl2.nr1^2
+let vrppd2 = vrl2 + onoise_n.xp.xrc1.nr1^2 + onoise_n.xp.xrc2.nr1^2 + onoise_n.xp.xrx1.nr1^2 + onoise_n.xp.xrx2.nr1^2
+let vn_pair_nv = 1e9*sqrt(vpair2)/ac1.h
+let vn_bleeder_nv = 1e9*sqrt(vbl2)/ac1.h
+let vn_load_nv = 1e9*sqrt(vrl2)/ac1.h
+let vn_rppd_nv = 1e9*sqrt(vrppd2)/ac1.h
 let gain_h_db = db(ac1.h)
 echo "vn_2meg_nv = $&vn_2meg_nv"
 echo "vn_plate_nv = $&vn_plate_nv"
 echo "vn_total_nv = $&vn_total_nv"
+echo "vn_pair_nv = $&vn_pair_nv"
+echo "vn_bleeder_nv = $&vn_bleeder_nv"
+echo "vn_load_nv = $&vn_load_nv"
+echo "vn_rppd_nv = $&vn_rppd_nv"
 echo "gain_db = $&gain_h_db"
 .endc
 .end

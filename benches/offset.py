@@ -4,9 +4,6 @@
 Prints vos_pos_mv (plate offset +800 uV), vos_neg_mv (-800 uV) and vos_diff_mv = (pos - neg)/2,
 the part that only clock-synchronous modulation of the plate current or the preamplifier gain
 can make (design review D9). Both runs share the sample's mismatch draw (same header and seed).
-When ngrun had to run one of the two again at another rung of its ladder of tolerances,
-vos_diff_mv also holds the numerical difference between the two settings (within 0.15 mV on the
-six samples where reltol 2e-4 and 1e-4 were compared).
 """
 from ngrun import run
 
@@ -16,3 +13,4 @@ print(f"vos_pos_mv = {pos['vo_mv']:.5g}")
 print(f"vos_neg_mv = {neg['vo_mv']:.5g}")
 print(f"vos_diff_mv = {(pos['vo_mv'] - neg['vo_mv']) / 2:.5g}")
 print(f"trdy_us = {pos['trdy_us']:.5g}")
+print(f"reruns = {pos['reruns'] + neg['reruns']}")

@@ -25,14 +25,9 @@
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
 xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.1u code=7
-* xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7. reltol and
-* chgtol: the first rung of benches/ngrun.py's ladder. About 150 of the 200 time points of a
-* clock period sit in the 10 ns after its two edges (level shifters, phase generator, clock
-* watch); 2e-4 and 1e-11 C halve them against 1e-4 and 1e-12 C. On typ sample 5 the figure was
-* -0.470 mV at 1e-4/1e-12 C, -0.485 at 2e-4/1e-11 C and -0.505 at 3e-5/1e-13 C; on six
-* samples of four corners 2e-4/1e-11 C stayed within 0.15 mV of 1e-4/3e-12 C.
-.option method=gear xtrtol=7 klu reltol=2e-4 chgtol=1e-11
+* looser than the harness: reltol 2e-4 and chgtol 1e-11 C halve the time points, which the logic's
+* edges crowd; on six samples of four corners the figure stayed within 0.15 mV of 1e-4 and 3e-12 C
+.option reltol=2e-4 chgtol=1e-11
 .save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
 + v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 

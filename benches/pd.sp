@@ -11,12 +11,6 @@
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=0 tpd=1 code=7
-* xtrtol: ngspice cuts trtol to 1 when XSPICE devices are present, which multiplies the
-* time points; the analog circuit keeps the default truncation tolerance of 7. chgtol: the
-* default 1e-14 C made the 3.3 V logic's femtofarad nodes take about 80 time points a clock
-* edge; 1e-12 C leaves the step to reltol on every node that carries signal charge. The line is
-* rung 2 of benches/ngrun.py's ladder, which reruns a stopped transient further down.
-.option method=gear xtrtol=7 klu reltol=1e-4 chgtol=1e-12
 .save v(bvdd) i(vdd) v(xh.xchip.en) v(xh.xchip.hold)
 
 .control

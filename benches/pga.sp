@@ -1,8 +1,4 @@
-* pga bench: hpf + pga in circuit, gain at 2 MHz for codes 0..7, dB-nonlinearity, vcm, output CM
-* gain_cN_db: (outp - outn) / (hpf inp - hpf inn), i.e. from the preamp's loaded output to the pga
-* output, hpf included, so that preamp (in circuit) x pga = channel. dbnl_db: largest deviation of
-* the eight gains from their least-squares line against code. Prints nothing but an ERROR line
-* (and exits 1) if any operating point failed or sits off its window.
+* pga: gain at 2 MHz for codes 0 to 7 in circuit, from the hpf input to the pga output
 .include cells/hall_bias.sp
 .include cells/hpf.sp
 .include cells/pga.sp
@@ -14,13 +10,12 @@ vss vss 0 0
 ven en 0 {vdd}
 
 * ib from hall_bias (its constant-gm cell), biased as in the chip: the plate at its current
-* terminals, 10 uA of reference from the bench's own source; ib_pre and ib_aaf into stand-ins
-* for the PMOS diodes of the preamp and aaf cells; hall_bias on its own source, so idd_ma is
-* the pga's
+* terminals, 10 uA of reference from the bench's own source; ib_pre and ib_aaf into stand-ins for the
+* preamp's and aaf's PMOS diodes; hall_bias on its own source, so idd_ma is the pga's
 venb enb 0 0
 iref 0 iref 10u
 vddb vddb 0 {vdd}
-xbias vddb vss en enb iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
+xbias vddb vss en enb vddb vss iref hp_ip hp_in ib_pre ib ib_aaf hall_bias
 xplate hp_ip hp_in hp_sp hp_sn 0 plate vos=0
 XMdp ib_pre ib_pre vddb vddb sg13_hv_pmos w=4u l=1u
 XMda ib_aaf ib_aaf vddb vddb sg13_hv_pmos w=4u l=1u
@@ -33,7 +28,7 @@ rsp ap hinp 10k
 rsn an hinn 10k
 
 xhpf hinp hinn pinp pinn vcm hpf
-xpga vdd vss en pinp pinn outp outn g2 g1 g0 g2b g1b g0b ib vcm pga
+xpga vdd vss en vss vdd vss pinp pinn outp outn g2 g1 g0 g2b g1b g0b ib vcm pga
 
 * demodulator switches and aaf input
 clp outp 0 0.5p
@@ -92,6 +87,7 @@ if okall = 0
   echo ERROR: pga operating point did not converge or left its window: no figures
   quit 1
 end
+* dbnl: largest deviation of the gains from their least-squares line against code
 setplot const
 let cc = vector(8)
 let cm = mean(cc)

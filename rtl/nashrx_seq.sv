@@ -14,6 +14,8 @@
 // while clk is low and no runt pulse reaches the demodulator. ck is clk gated by en, so that in
 // power-down nothing switches on the 3.3 V side (second review, case 3).
 // code is registered on the falling edge of clk and so applied at a half-period boundary.
+// su[3:1] order the analog start-up after en (the PGA's tails, the plate bias's preset, the
+// PGA's input and link ties): each rises a fixed count of clk after en and falls only with pd.
 `timescale 1ns / 1ps
 
 module nashrx_seq (
@@ -27,6 +29,7 @@ module nashrx_seq (
     output logic       hold_n,
     output logic       short_n,
     output logic [2:0] g,
+    output logic [3:1] su,
     output logic       rdy
 );
   localparam int unsigned HOLD_CYCLES = 16;
@@ -43,6 +46,21 @@ module nashrx_seq (
     end
   end
   assign en = pd_s2;
+
+  // analog start-up phases: not cleared by stopped, since the channel stays biased through a
+  // clock stop
+  logic [2:0] scount;
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      scount <= '0;
+      su     <= '0;
+    end else if (en) begin
+      if (scount != 3'd7) scount <= scount + 3'd1;
+      if (scount == 3'd2) su[1] <= 1'b1;  // 3 cycles after en: the PGA's tails ramp up
+      if (scount == 3'd3) su[2] <= 1'b1;  // 4: the plate bias's sink preset lets go
+      if (scount == 3'd6) su[3] <= 1'b1;  // 7: the PGA's ties and servo preset let go
+    end
+  end
 
   // run: en and no stopped clock, the release of stopped synchronised likewise
   logic halt;

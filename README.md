@@ -21,61 +21,70 @@ from power-down in a fixed time.
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/` (one a file; the reason for each size
-stands beside the device), wired with the sequencer in `cells/nashrx.sp`. The sequencer is
-`rtl/nashrx_seq.sv`, simulated inside the decks by ngspice's d_cosim with Icarus. The plate,
-bond wires and chip harness of the benches are `benches/plate.sp`, `benches/bondwires.sp` and
-`benches/harness.sp`. `doc/design_review.rst` is the project's review table (each review
-finding with its failing case, fix and test), `doc/failures.md` the design failures met.
+stands beside the device, and each routed net carries its estimated wire load), wired with the
+sequencer and the supply decoupling in `cells/nashrx.sp`; the sequencer also orders the analog
+start-up (su[3:1]). The sequencer is `rtl/nashrx_seq.sv`, simulated inside the decks
+by ngspice's d_cosim with Icarus. The plate, bond wires and chip harness of the benches are
+`benches/plate.sp`, `benches/bondwires.sp` and `benches/harness.sp`. `doc/design_review.rst` is
+the project's review table (each review finding with its failing case, fix and test),
+`doc/failures.md` the design failures met, `doc/crossed.md` the last run of `make crossed`.
+
+## Pins
+
+| pin | level | function |
+|---|---|---|
+| vdd, vss | 3.0-3.6 V | analog rail and ground |
+| vddl | 1.08-1.32 V | the sequencer's logic rail |
+| hp_ip, hp_in | 0.15-1.9 V | plate current terminals, 2 mA out of hp_ip |
+| hp_sp, hp_sn | 1.0 V +-11% CM | plate sense terminals, into the preamplifier |
+| iref | about 0.85 V | 10 uA reference current in |
+| clk | vddl logic | the link's 2 MHz chopping clock; its phase is the demodulation phase |
+| pd | vddl logic | power-down, active high |
+| code[2:0] | vddl logic | PGA code, 0 = 21 dB to 7 = 43.2 dB |
+| rdy | vddl logic | high once the channel is released and the clock runs |
+| outp, outn | CM about 2.0 V | +-1 V differential at full scale, into 10 pF and 100 kOhm a leg |
 
 ## Results
 
-First cut, schematic (no block is drawn yet). Each figure names the run that made it; what is
-not met yet stands in `signoff/pending` with its reason and figure. A redesign that answers the
-review of the first cut (gain from resistor ratios, wire loads, stability, start-up and
-mode-change benches, crossed corners) is in the history, commits a2da01f to 955a4e1, and not in
-the tree yet, because its start-up does not run at one tolerance setting;
-`doc/design_review.rst` gives its figures and what it still misses. Its second pass (commits
-c46e8b3 to 5d402aa: the analog start-up ordered by the sequencer, damped supply decoupling,
-the clock watch's discharge, an edge for pd's clear) is in the history too: its sign-off run
-(`bash .ci/run` on a clean clone of commit e4a1903, 2026-12-20 23:13-01:22, SIGNOFF FAIL) met the full scale at fast_hot but gave 1.072 V at typ against 0.95-1.05 V, which the first
-cut meets (`doc/failures.md`).
+Schematic with estimated wire loads; nothing is drawn yet. Each figure names the run that made
+it; what is not met or not built stands in `signoff/pending` with its reason and best figure.
+"Design runs" are `signoff sim` runs of this tree on the date given, named by bench; the whole
+sign-off run is `bash .ci/run` on a clean clone (its figures are in
+build/signoff/nashrx/report.json after `make test`, and CI prints them).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| full scale at typ, code 7 (project) | 0.95-1.05 V | 1.015 V (best lead 7 ns, the stated t_lead) | the CI run |
-| full scale, every corner (project) | 0.8-1.25 V | 0.874 V slow_hot, 1.154 V slow_cold, 1.093 V fast_cold; fast_hot 0.773 V: **pending** | the CI run |
-| release phase (project, D1) | +-0.5% | -0.015..+0.147% over the five corners | the CI run |
-| output offset, code 7, 3 sigma, either sign | +-5 mV | 3 sigma about the mean within -1.81..+1.69 mV at every corner (30 samples each; the 2 mV stretch rows are met too) | the CI run |
-| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.47 nV/rtHz (schematic; the preamp is not drawn yet) | the CI run |
-| PGA dB-nonlinearity | 1 dB | 0.033 dB typ, at most 0.150 dB at the corners | the CI run |
-| wake to 1% | 50 us | 37.0 us typ, 42.6 us slow_hot, 31.8 us fast_cold | the CI run |
-| power-down current, fast_hot, clk running | 1 uA | 0.065 uA | the CI run |
-| active current, typ | 8 mA | 6.02 mA | the CI run |
-| preamplifier gain in circuit (project) | 38.5-42 dB | 39.48 dB typ, 38.92-40.33 dB at four corners; fast_hot 37.89 dB, and 37.14-38.07 dB over its 30 samples: **pending** | the CI run |
-| cross-coupled loop gain (project, D3) | at most 0.6 | 0.32-0.38 over the corners | the CI run |
+| preamplifier gain in circuit | 39.0-40.5 dB | 39.23-39.58 dB at the five corners, vdd 3.0 and 3.6 V; 39.12-39.85 dB over the mismatch samples | design runs of 2026-12-21, preamp |
+| PGA code-7 gain in circuit (project) | 41.9-44.2 dB | 42.05-43.88 dB at the five corners, vdd 3.0 and 3.6 V; 41.65 dB at ss_bcs_hot and 44.26 dB at ff_wcs_cold: **pending** | design runs of 2026-12-21, pga and crossed pga |
+| phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.3-79.8, 56.1-67.8, 55.9-60.6 deg at the five corners | design run, loops |
+| bias start-up: current, time to 1% | 5-20 uA, 8 us | 9.97 uA, 2.84 us at typ | design run, startup |
+| preamplifier noise at 2 MHz | 4.7 nV/rtHz | 2.67 nV/rtHz at typ (schematic) | design run, noise |
+| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold (before the drive resistance and rshunt) | design run of 2026-12-20, clock_stop |
+| power sequence (D7): current, vddl absent then pd | 1 uA | 0.17-0.44 uA at fast_hot, fast_cold, slow_cold (before the drive resistance and rshunt) | design run of 2026-12-20, power_seq |
+| power-down current, fast_hot, clk running | 1 uA | 0.097 uA | design run of 2026-12-21, pd |
+| full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the drive resistance, before rshunt) | design runs of 2026-12-21, fullscale and wake |
+| full scale, offset, wake, supply at every corner | see the specification | the CI run | the CI run |
+| offset transients at one setting (R2) | none stopped | counted by the CI run: **pending** | the CI run |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
-
-"The CI run" is `bash .ci/run` on a clean clone of commit 681cf04, 2026-12-20 08:07-09:20 on
-8 cores: 72 minutes, SIGNOFF OPEN (doc/design_review.rst, D10).
-
-The sign-off run's own figures for every row and corner are in build/signoff/nashrx/report.json
-after `make test`; CI prints them.
 
 ## Set up and test
 
 On a fresh machine of this kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45,
 Icarus Verilog and `signoff` installed), from the project's folder:
 
-    bash .ci/run          # set up: installs what the tests use (Debian packages, numpy), then runs make test
-    make test             # test again: the sign-off run, about 75 minutes on 8 cores
+    bash .ci/run          # set up: installs what the tests use, then runs make test
+    make test             # test again: the sign-off run
 
-`make test` is the sign-off run, `signoff run signoff/nashrx.toml`. The project needs
-`signoff`, the machine's sign-off command: its last line decides, and only `SIGNOFF PASS` is
-signed off (`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`).
+`make test` runs `signoff run signoff/crossed.toml` (block benches at the crossings of process
+against supply, temperature and passives) and then `signoff run signoff/nashrx.toml` (every
+row at the five corners). The project needs `signoff`, the machine's sign-off command: its last
+line decides, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`).
 
 The designer's targets:
 
     make typ CODE=7       # the whole channel at typical: full-scale output at CODE
     make corners CODE=7   # full scale at the five corners, then the 30-sample mismatch run of offset
     make wake             # power-down release to a settled output, at every corner
+    make crossed          # the short block benches at the crossings, recorded in doc/crossed.md
     make test             # the sign-off run that CI makes

@@ -316,13 +316,47 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   fast_cold samples then ran through, and 7 of 8 fast_cold samples ran the whole transient (the
   eighth stopped at 1.02 us, in the bias cores' start). **Open:** the stops left are counted:
   benches/ngrun.py runs a stopped transient once more at a tighter setting and the bench prints
-  reruns; row offset_one_setting holds the offset runs to none (design review R2).
-- **Symptom:** in the sign-off run of commit e4a1903, 14 of the first 29 typ samples had a transient stop,
-  several at the same time (13.2031 us, and 10.2031 us), 3 ns after a rising clock edge, while
-  the sequencer's bridge outputs for ph and ck were still ramping into their level shifters; the
-  reruns at the tighter setting ran through. **Cause:** not found; that the stop time repeats
-  across mismatch samples ties it to the co-simulation's event times rather than to a node of
-  one sample. **Fix:** open (design review R2); counted by row offset_one_setting.
+  reruns; row offset_one_setting held the offset runs to none (design review R2). The cause
+  of the stops left is the next note.
+- **Symptom:** in the sign-off run of commit e4a1903, 14 of the first 29 typ samples had a
+  transient stop, several at the same time (13.2031 us, and 10.2031 us), 3 ns after a rising
+  clock edge, while the sequencer's bridge outputs for ph and ck were still ramping into their
+  level shifters; the reruns at the tighter setting ran through. Over the whole run 33
+  transients stopped, each 3-4 ns after a clock edge. **Cause:** the bridge drove each level
+  shifter's input as an ideal source with a 0.3 ns ramp. One time step spanned the whole ramp
+  (typ sample 2: 256 ps, the input from 0.5 to 1.2 V), the shifter's latch node coupled 0.2 V
+  below vss through the 10u pull-down's gate-drain capacitance, and the step that followed
+  could not be made small enough. That the stop time repeats across samples comes from the
+  bridge's event times, which are the same in every sample. **Fix, in part:** each of the
+  sequencer's outputs drives its shifter through 2 kOhm, the output resistance of a size-1
+  cell; the stopped decks of typ sample 2 and of six more samples (typ, fast_cold, fast_hot,
+  slow_cold) then ran through at the deck's own setting. But the next typ run of 30 samples
+  had 8 stopped, at other clock edges. With 10 ps bridge edges, 2 kOhm and 10 fF a route, 6 of
+  8 of those ran through, and one of the two left stopped 3.9 ns after a falling edge where the
+  demodulator's NOR node between its series PMOS jumped from -0.62 V to 3.1 V in one step: that
+  node, with both PMOS off, had only femtoamps of leakage to hold it. With 1 pS from every node
+  to ground (ngspice's rshunt, 1e12 Ohm) both decks ran through, and a typ run stopped in 2 of
+  its first 44 transients. Method trap instead of gear rang point to point on ck and stopped
+  too. **Open:** the stops left run once more at the tighter setting and are counted (row
+  offset_one_setting); neither the drive resistance nor rshunt is a cure that makes every run
+  take one setting.
+
+## The redesign as a whole, second time
+- **Symptom:** its sign-off run on a clean clone of commit e4a1903 (2026-12-20 23:13 onwards)
+  measured full scale at typ 1.072 V against the locked 0.95-1.05 V, which the first cut meets
+  (1.015 V); fast_hot 0.961 V and slow_hot 0.991 V, where the first cut gave 0.773 V and
+  0.874 V. 22 of its 150 offset samples (31 transients, 19 of them at typ) needed the rerun at
+  the tighter setting; the offset run alone took 656 core-minutes. At typ the wake, supply and
+  full-scale runs failed: their power-down operating point was found only by ngspice's
+  transient fallback. The run ended SIGNOFF FAIL after 129 minutes. **Cause:** the gains sat
+  about 0.6 dB above the first cut's at typ; the stops are above; the operating point failed
+  on the bridges: with their ideal sources on the shifters' inputs, direct Newton, both gmin
+  steppings and source stepping all failed, and with 2 kOhm behind each bridge dynamic gmin
+  stepping finds it (an op of the wake deck at typ, 3 s). **Fix:** the tree went back to the
+  first cut for a while (commit 3882208); the redesign came back with the drive resistance,
+  rshunt, the PGA's stage-1 load at 17.0 kOhm (code 7 -0.23 dB at typ, design run pga) and the
+  preamp's cross-coupled Rs at 20.5 kOhm (-0.18 dB, design run preamp): full scale 1.022 V at
+  typ (design run fullscale).
 
 ## PGA, a constant-gm core of its own pair's device (fifth pass)
 - **Symptom:** in block runs the core held code 7 within 42.44-43.69 dB at every corner and
@@ -334,16 +368,3 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
   with slaved shares; the core stays on branch wt-pga2.
 
-## The redesign as a whole, second time
-- **Symptom:** its sign-off run on a clean clone of commit e4a1903 (the fifth pass above,
-  2026-12-20 23:13 onwards) measured full scale at typ 1.072 V against the locked 0.95-1.05 V,
-  which the first cut meets (1.015 V); fast_hot 0.961 V and slow_hot 0.991 V, where the first
-  cut gave 0.773 V and 0.874 V. 22 of its 150 offset samples (31 transients, 19 of them at typ)
-  needed the rerun at the tighter setting; the offset run alone took 656 core-minutes. At typ the
-  wake, supply and full-scale runs failed: their power-down operating point was found only by
-  ngspice's transient fallback. The run ended SIGNOFF FAIL after 129 minutes. **Cause:** the
-  redesign's gains sit about 0.6 dB above the first cut's at typ; the stops left are not found (above). **Fix:**
-  the tree went back to the first cut again, so that no met row is lost; the redesign with the
-  fifth pass is in the history (commits c46e8b3 to 5d402aa). Next: trim the code-7 gain at typ
-  by about 0.6 dB without leaving the corners' windows, and find the stops tied to the
-  co-simulation's event times.
