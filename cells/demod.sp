@@ -13,14 +13,17 @@ XMq2p phbb phb vdd vdd sg13_hv_pmos w=1u l=0.4u
 * straight enable: NOR(phbb, xd), phbb matching phb's inverter delay
 XMa1n ea phbb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMa2n ea xd vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMa1p ea1 phbb vdd vdd sg13_hv_pmos w=2u l=0.4u   ; series PMOS twice as wide
-XMa2p ea xd ea1 vdd sg13_hv_pmos w=2u l=0.4u
+* series PMOS: the delayed input on the vdd side, so that the node between them floats only at
+* vdd, where the well holds it; the other way round it floated near vss, and the turn-off's
+* charge took it to -1.7 V
+XMa1p ea1 xd vdd vdd sg13_hv_pmos w=2u l=0.4u     ; series PMOS twice as wide
+XMa2p ea phbb ea1 vdd sg13_hv_pmos w=2u l=0.4u
 
 * crossed enable: NOR(phb, sd)
 XMb1n eb phb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb2n eb sd vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMb1p eb1 phb vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMb2p eb sd eb1 vdd sg13_hv_pmos w=2u l=0.4u
+XMb1p eb1 sd vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMb2p eb phb eb1 vdd sg13_hv_pmos w=2u l=0.4u
 
 * gate drivers: sb, xb to the PMOS gates, s, x to the NMOS gates
 XMs1n sb ea vss vss sg13_hv_nmos w=0.5u l=0.45u

@@ -34,9 +34,10 @@ aseq [d_clk d_pd d_st d_c2 d_c1 d_c0]
 +    [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_su3 d_su2 d_su1 d_rdy] nashrx_seq_rtl
 aseq_out [d_ph d_ck d_en d_hold_n d_short_n d_g2 d_g1 d_g0 d_su3 d_su2 d_su1 d_rdy]
 +        [ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d rdy] seq_dac
-* the output cells' drive resistance (a size-1 buffer, about 2 kOhm). The bridge's ideal ramp
-* straight into a shifter's gate stopped transients 3 ns after clock edges and left the
-* power-down operating point at typ to ngspice's transient fallback
+* The output cells' drive (a size-1 buffer, about 2 kOhm) into its route to the shifter: the edge
+* is this RC's, not the bridge's. The bridge's 0.3 ns ramp straight into a shifter's gate
+* stopped transients 3 ns after clock edges, where a time step passed the ramp's end, and left
+* the power-down operating point at typ to ngspice's transient fallback
 Rdrv_ph      ph_d      ph_l      2k
 Rdrv_ck      ck_d      ck_l      2k
 Rdrv_en      en_d      en_l      2k
@@ -48,11 +49,22 @@ Rdrv_g0      g0_d      g0_l      2k
 Rdrv_su3     su3_d     su3_l     2k
 Rdrv_su2     su2_d     su2_l     2k
 Rdrv_su1     su1_d     su1_l     2k
+Cw_ph_l      ph_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_ck_l      ck_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_en_l      en_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_hold_n_l  hold_n_l  vss 10f  ; wire load, 100 um from the sequencer
+Cw_short_n_l short_n_l vss 10f  ; wire load, 100 um from the sequencer
+Cw_g2_l      g2_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_g1_l      g1_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_g0_l      g0_l      vss 10f  ; wire load, 100 um from the sequencer
+Cw_su3_l     su3_l     vss 10f  ; wire load, 100 um from the sequencer
+Cw_su2_l     su2_l     vss 10f  ; wire load, 100 um from the sequencer
+Cw_su1_l     su1_l     vss 10f  ; wire load, 100 um from the sequencer
 * one threshold, no unknown band: a clock passing through an X band would clock the flip-flops
 * twice (0 to x and x to 1 are both rising edges)
 .model seq_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
-* 0.3 ns edges: a 1.2 V cell driving one level shifter's input
-.model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+* 10 ps edges: the RC above shapes them
+.model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=10p t_fall=10p
 .model nashrx_seq_rtl d_cosim simulation="ivlng" sim_args=["nashrx_seq.vvp"]
 
 * ---- supply decoupling. Without it the rails rang at about 1 GHz on the package's bond wires

@@ -59,10 +59,10 @@ build/signoff/nashrx/report.json after `make test`, and CI prints them).
 | phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.3-79.8, 56.1-67.8, 55.9-60.6 deg at the five corners | design run, loops |
 | bias start-up: current, time to 1% | 5-20 uA, 8 us | 9.97 uA, 2.84 us at typ | design run, startup |
 | preamplifier noise at 2 MHz | 4.7 nV/rtHz | 2.67 nV/rtHz at typ (schematic) | design run, noise |
-| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold (before the drive resistance and rshunt) | design run of 2026-12-20, clock_stop |
-| power sequence (D7): current, vddl absent then pd | 1 uA | 0.17-0.44 uA at fast_hot, fast_cold, slow_cold (before the drive resistance and rshunt) | design run of 2026-12-20, power_seq |
-| power-down current, fast_hot, clk running | 1 uA | 0.097 uA | design run of 2026-12-21, pd |
-| full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the drive resistance, before rshunt) | design runs of 2026-12-21, fullscale and wake |
+| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold (before the changes of 2026-12-21) | design run of 2026-12-20, clock_stop |
+| power sequence (D7): current, vddl absent then pd | 1 uA | 0.17-0.44 uA at fast_hot, fast_cold, slow_cold (before the changes of 2026-12-21) | design run of 2026-12-20, power_seq |
+| power-down current, fast_hot, clk running | 1 uA | 0.094 uA (before the changes of 2026-12-21) | design run of 2026-12-20, pd |
+| full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the 0.3 ns bridge edges behind 2 kOhm, before the route load and the demodulator's NOR order) | design runs of 2026-12-21, fullscale and wake |
 | full scale, offset, wake, supply at every corner | see the specification | the CI run | the CI run |
 | offset transients at one setting (R2) | none stopped | counted by the CI run: **pending** | the CI run |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |

@@ -326,20 +326,27 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   shifter's input as an ideal source with a 0.3 ns ramp. One time step spanned the whole ramp
   (typ sample 2: 256 ps, the input from 0.5 to 1.2 V), the shifter's latch node coupled 0.2 V
   below vss through the 10u pull-down's gate-drain capacitance, and the step that followed
-  could not be made small enough. That the stop time repeats across samples comes from the
-  bridge's event times, which are the same in every sample. **Fix, in part:** each of the
-  sequencer's outputs drives its shifter through 2 kOhm, the output resistance of a size-1
-  cell; the stopped decks of typ sample 2 and of six more samples (typ, fast_cold, fast_hot,
-  slow_cold) then ran through at the deck's own setting. But the next typ run of 30 samples
-  had 8 stopped, at other clock edges. With 10 ps bridge edges, 2 kOhm and 10 fF a route, 6 of
-  8 of those ran through, and one of the two left stopped 3.9 ns after a falling edge where the
-  demodulator's NOR node between its series PMOS jumped from -0.62 V to 3.1 V in one step: that
-  node, with both PMOS off, had only femtoamps of leakage to hold it. With 1 pS from every node
-  to ground (ngspice's rshunt, 1e12 Ohm) both decks ran through, and a typ run stopped in 2 of
-  its first 44 transients. Method trap instead of gear rang point to point on ck and stopped
-  too. **Open:** the stops left run once more at the tighter setting and are counted (row
-  offset_one_setting); neither the drive resistance nor rshunt is a cure that makes every run
-  take one setting.
+  could not be made small enough. The first step after the event had ended at the bridge's
+  own event time, where its code sets no breakpoint at the ramp's end, so the next step was free
+  to pass it. That the stop time repeats across samples comes from the bridge's event times,
+  which are the same in every sample. **Fix, in part:** each sequencer output drives its shifter
+  through 2 kOhm (the output cell's drive) and 10 fF of route, and the bridge's own edge is
+  10 ps, so the edge that the shifter sees is the RC's. With 2 kOhm alone the stopped decks of
+  typ sample 2 and six more samples ran through, but the next typ run had 8 of 30 samples stop
+  at other clock edges; with the RC, none of the stops that repeat 3.1 ns after a rising edge
+  was seen again.
+- **Symptom:** the stops left came 3.9 ns after a falling clock edge, where ph and ck fall at
+  the shifters' outputs, and once each in the bias start-up about 1.03 us in. In one of them the
+  demodulator's NOR node between its series PMOS sat at -0.96 V and jumped to 0.75 V in one
+  step. **Cause:** that node floated near vss while both PMOS were off, and the lower PMOS's
+  turn-off charge took it to -1.7 V, where no junction holds a p+ node in a well at vdd.
+  **Fix:** the delayed input's PMOS on the vdd side, so that the node floats only at vdd (it
+  now sits at 3.2 V); demod_gap 2.46-3.66 ns at typ, slow_cold and fast_hot (design runs,
+  demod). The stops 3.9 ns after falling edges stayed (5 of the first 13 typ samples with the
+  RC, the NOR order and rshunt); 1 pS from every node (ngspice's rshunt) and method trap were
+  tried and dropped (trap rang point to point on ck and stopped too). **Open:** their cause is
+  not found; they run once more at the tighter setting and are counted (row
+  offset_one_setting).
 
 ## The redesign as a whole, second time
 - **Symptom:** its sign-off run on a clean clone of commit e4a1903 (2026-12-20 23:13 onwards)
@@ -354,7 +361,7 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   steppings and source stepping all failed, and with 2 kOhm behind each bridge dynamic gmin
   stepping finds it (an op of the wake deck at typ, 3 s). **Fix:** the tree went back to the
   first cut for a while (commit 3882208); the redesign came back with the drive resistance,
-  rshunt, the PGA's stage-1 load at 17.0 kOhm (code 7 -0.23 dB at typ, design run pga) and the
+  the PGA's stage-1 load at 17.0 kOhm (code 7 -0.23 dB at typ, design run pga) and the
   preamp's cross-coupled Rs at 20.5 kOhm (-0.18 dB, design run preamp): full scale 1.022 V at
   typ (design run fullscale).
 
