@@ -20,8 +20,10 @@
 
 * trtol back to its default of 7 (XSPICE cuts it to 1); chgtol 1e-12 C, because the default
 * 1e-14 C crowds the time steps on the logic's femtofarad nodes. ngspice's own solver, not KLU:
-* KLU failed the power-down operating point of three of four mismatch samples at fast_cold
-.option method=gear xtrtol=7 reltol=1e-4 chgtol=1e-12
+* KLU failed the power-down operating point of three of four mismatch samples at fast_cold.
+* rshunt: 1 pS from every node to ground, about a junction's leakage at room temperature. Without
+* it 3 of 30 typ samples found their power-down operating point only by the transient fallback
+.option method=gear xtrtol=7 reltol=1e-4 chgtol=1e-12 rshunt=1e12
 .subckt harness bvdd bvddl outp outn rdy fld vos=0 bfs=1.25m tlead={t_lead} tclk=200n tpd=2u code=7
 + nclk=0 tgap=0
 xbw bvdd bvddl cvdd cvss cvddl bondwires

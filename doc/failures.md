@@ -343,10 +343,17 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   **Fix:** the delayed input's PMOS on the vdd side, so that the node floats only at vdd (it
   now sits at 3.2 V); demod_gap 2.46-3.66 ns at typ, slow_cold and fast_hot (design runs,
   demod). The stops 3.9 ns after falling edges stayed (5 of the first 13 typ samples with the
-  RC, the NOR order and rshunt); 1 pS from every node (ngspice's rshunt) and method trap were
-  tried and dropped (trap rang point to point on ck and stopped too). **Open:** their cause is
-  not found; they run once more at the tighter setting and are counted (row
-  offset_one_setting).
+  RC, the NOR order and rshunt); method trap in place of gear rang point to point on ck and
+  stopped too. **Open:** their cause is not found; they run once more at the tighter setting and
+  are counted (row offset_one_setting).
+- **Symptom:** with the RC edges and without rshunt, 3 of 30 typ samples found their power-down
+  operating point only by ngspice's transient fallback (direct Newton, both gmin steppings and
+  source stepping failed; an op of each sample's offset deck). **Cause:** not found node by
+  node: with every latch and bias off, some nodes are held by junction leakage alone, and the
+  solver's path to them changes with the matrix's ordering. **Fix:** 1 pS from every node to
+  ground in the chip harness (ngspice's rshunt, about a junction's leakage at room temperature):
+  30 of 30 found it by dynamic gmin stepping. It is a simulator setting, the same for every chip
+  run, not a circuit fix; the nodes it holds are still to be found and tied.
 
 ## The redesign as a whole, second time
 - **Symptom:** its sign-off run on a clean clone of commit e4a1903 (2026-12-20 23:13 onwards)
