@@ -22,9 +22,10 @@ XCa a vdd cap_cmim w=1.8u l=1.8u                  $ 5 fF; 2.2 fF still sets the 
 
 * vddl-absent default: XMkb pulls b low once a is high, through XMsb, which conducts only while
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
-* flips with no fight from XMkb; with vddl at 0 it takes b down to a PMOS threshold
+* flips with no fight from XMkb; with vddl at 0 it takes b down to a PMOS threshold. XMsb's
+* body is vdd: with its well on b, its drain junction to m opened each time b fell
 XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vdd ramps
-XMsb m  vddl b   b   sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
+XMsb m  vddl b   vdd sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
 XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
 
 * output inverters: a phase inverter or the enables of four blocks, and their route. The NMOS

@@ -343,9 +343,16 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   **Fix:** the delayed input's PMOS on the vdd side, so that the node floats only at vdd (it
   now sits at 3.2 V); demod_gap 2.46-3.66 ns at typ, slow_cold and fast_hot (design runs,
   demod). The stops 3.9 ns after falling edges stayed (5 of the first 13 typ samples with the
-  RC, the NOR order and rshunt); method trap in place of gear rang point to point on ck and
-  stopped too. **Open:** their cause is not found; they run once more at the tighter setting and
-  are counted (row offset_one_setting).
+  RC, the NOR order and rshunt; 17 of the first 48 typ transients of a CI run of commit
+  4c688c5); method trap in place of gear rang point to point on ck and stopped too. **Cause:**
+  in each level shifter XMsb (the vddl-absent default's PMOS) had its body on b, the latch node;
+  when b fell from 3.3 V in about 0.4 ns, XMsb's drain m lagged it by 0.85 V (typ sample 15 at
+  12.4532 us), so the drain's p+ junction to its well was forward biased at every falling ph and
+  ck; in silicon that injects into the substrate. **Fix:** XMsb's body on vdd; lvlshift and
+  lvlshift_d7 rows met at the five corners and six crossings (design runs). 10 of 11 stopped
+  typ decks of that CI run then ran through at the deck's own setting; the eleventh stopped at
+  1.04 us, in the preamp's start at en, as three others had. **Open:** that start-up stop runs
+  once more at the tighter setting and is counted (row offset_one_setting).
 - **Symptom:** with the RC edges and without rshunt, 3 of 30 typ samples found their power-down
   operating point only by ngspice's transient fallback (direct Newton, both gmin steppings and
   source stepping failed; an op of each sample's offset deck). **Cause:** not found node by
