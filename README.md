@@ -63,8 +63,8 @@ build/signoff/nashrx/report.json after `make test`, and CI prints them).
 | power sequence (D7): current, vddl absent then pd | 1 uA | 0.17-0.44 uA at fast_hot, fast_cold, slow_cold (before the changes of 2026-12-21) | design run of 2026-12-20, power_seq |
 | power-down current, fast_hot, clk running | 1 uA | 0.094 uA (before the changes of 2026-12-21) | design run of 2026-12-20, pd |
 | full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the 0.3 ns bridge edges behind 2 kOhm, before the route load and the demodulator's NOR order) | design runs of 2026-12-21, fullscale and wake |
-| full scale, offset, wake, supply at every corner | see the specification | the CI run | the CI run |
-| offset transients at one setting (R2) | none stopped | counted by the CI run: **pending** | the CI run |
+| full scale at every corner; offset, 3 sigma of 30 samples, either sign, worst corner; wake; active current at typ | 0.8-1.25 V; 5 mV; 50 us; 8 mA | 0.919-1.060 V (typ 1.024 V); 2.20 and 2.24 mV (stretch 2 mV missed); 30.8-42.1 us; 6.16 mA | the CI run of commit 4b6e59c (126 minutes, 850 core-minutes, SIGNOFF OPEN) |
+| offset transients at one setting (R2) | none stopped | 38 transients of 25 of 150 samples ran only at the fallback: **pending** | the CI run of commit 4b6e59c |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
 
 ## Set up and test
