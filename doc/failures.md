@@ -351,8 +351,11 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   ck; in silicon that injects into the substrate. **Fix:** XMsb's body on vdd; lvlshift and
   lvlshift_d7 rows met at the five corners and six crossings (design runs). 10 of 11 stopped
   typ decks of that CI run then ran through at the deck's own setting; the eleventh stopped at
-  1.04 us, in the preamp's start at en, as three others had. **Open:** that start-up stop runs
-  once more at the tighter setting and is counted (row offset_one_setting).
+  1.04 us, in the preamp's start at en, as three others had. But the CI run of commit 4b6e59c
+  still had 38 stopped transients of 25 samples, nearly all 3.9 ns after falling edges: the
+  junction was a fault of its own, not the stops' cause. **Open:** they run once more at the
+  tighter setting and are counted (row offset_one_setting); the lead is the offset deck's own
+  chgtol of 1e-11 C (branch onesetting: seven stopped decks ran through at 1e-12 C).
 - **Symptom:** with the RC edges and without rshunt, 3 of 30 typ samples found their power-down
   operating point only by ngspice's transient fallback (direct Newton, both gmin steppings and
   source stepping failed; an op of each sample's offset deck). **Cause:** not found node by
