@@ -59,9 +59,9 @@ build/signoff/nashrx/report.json after `make test`, and CI prints them).
 | phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.3-79.8, 56.1-67.8, 55.9-60.6 deg at the five corners | design run, loops |
 | bias start-up: current, time to 1% | 5-20 uA, 8 us | 9.97 uA, 2.84 us at typ | design run, startup |
 | preamplifier noise at 2 MHz | 4.7 nV/rtHz | 2.67 nV/rtHz at typ (schematic) | design run, noise |
-| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold (before the changes of 2026-12-21) | design run of 2026-12-20, clock_stop |
-| power sequence (D7): current, vddl absent then pd | 1 uA | 0.17-0.44 uA at fast_hot, fast_cold, slow_cold (before the changes of 2026-12-21) | design run of 2026-12-20, power_seq |
-| power-down current, fast_hot, clk running | 1 uA | 0.094 uA (before the changes of 2026-12-21) | design run of 2026-12-20, pd |
+| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold | the CI run of commit 4b6e59c |
+| power sequence (D7): current, vddl absent then pd | 1 uA | 0.275 uA at fast_hot | the CI run of commit 4b6e59c |
+| power-down current, fast_hot, clk running | 1 uA | 0.097 uA | the CI run of commit 4b6e59c |
 | full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the 0.3 ns bridge edges behind 2 kOhm, before the route load and the demodulator's NOR order) | design runs of 2026-12-21, fullscale and wake |
 | full scale at every corner; offset, 3 sigma of 30 samples, either sign, worst corner; wake; active current at typ | 0.8-1.25 V; 5 mV; 50 us; 8 mA | 0.919-1.060 V (typ 1.024 V); 2.20 and 2.24 mV (stretch 2 mV missed); 30.8-42.1 us; 6.16 mA | the CI run of commit 4b6e59c (126 minutes, 850 core-minutes, SIGNOFF OPEN) |
 | offset transients at one setting (R2) | none stopped | 38 transients of 25 of 150 samples ran only at the fallback: **pending** | the CI run of commit 4b6e59c |
