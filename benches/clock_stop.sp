@@ -5,6 +5,7 @@
 * output be back within 1% of its final value within 50 us of the return. The final value is
 * taken as offset.sp takes a DC output: the demodulator's mean plus the AAF buffers' error over
 * the last two clock periods, since the Sallen-Key's resistors carry no current at DC.
+.include cells/nashrx_core.sp
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
@@ -13,8 +14,8 @@
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd=0.1u code=7 nclk=24 tgap=10u
-.save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.hold) v(xh.xchip.en)
-+ v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
+.save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.xc.hold) v(xh.xchip.xc.en)
++ v(xh.xchip.xc.dem_p) v(xh.xchip.xc.dem_n) v(xh.xchip.xc.xaaf.n2p) v(xh.xchip.xc.xaaf.n2n)
 
 .control
 tran 10n 72.2u 0 20n
@@ -25,13 +26,13 @@ if trdy > 11.5u
 end
 let tstop = 12.2u
 let tret = 22.2u
-meas tran thold when v(xh.xchip.hold)=1.5 rise=1 from=12.2u
+meas tran thold when v(xh.xchip.xc.hold)=1.5 rise=1 from=12.2u
 meas tran trdy_fall when v(rdy)=0.5 fall=1 from=12.2u
 meas tran rdy_gap max v(rdy) from=14.2u to=22.2u
-meas tran en_gap min v(xh.xchip.en) from=12.2u to=22.2u
+meas tran en_gap min v(xh.xchip.xc.en) from=12.2u to=22.2u
 meas tran trdy2 when v(rdy)=0.5 rise=1 from=22.2u
-let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
-let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
+let vdem = v(xh.xchip.xc.dem_p)-v(xh.xchip.xc.dem_n)
+let vbuf = (v(outp)-v(xh.xchip.xc.xaaf.n2p)) - (v(outn)-v(xh.xchip.xc.xaaf.n2n))
 meas tran dem avg vdem from=71.2u to=72.2u
 meas tran buf avg vbuf from=71.2u to=72.2u
 let vref = dem + buf

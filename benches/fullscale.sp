@@ -5,6 +5,7 @@
 * of benches/fullscale.py differed by 0.16% at typ, at 52 us by 0.01%). The PGA output and the
 * demodulator's ph are written for the lead sweep of benches/fullscale.py. The run stops with an
 * error when hold was not at its rail before the release or rdy did not rise.
+.include cells/nashrx_core.sp
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
@@ -17,12 +18,12 @@ vddl bvddl 0 {vddl}
 * carries t_lead into the control block, for the lead sweep
 vtlead tlead_ns 0 {t_lead*1e9}
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=1.25m tpd={t_rel} code={code}
-.save v(tlead_ns) v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.hold) v(xh.xchip.ph)
-+ v(xh.xchip.pga_p) v(xh.xchip.pga_n)
+.save v(tlead_ns) v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.xc.hold) v(xh.xchip.xc.ph)
++ v(xh.xchip.xc.pga_p) v(xh.xchip.xc.pga_n)
 
 .control
 tran 10n 46u 0 20n
-meas tran hold_pre find v(xh.xchip.hold) at=1.9u
+meas tran hold_pre find v(xh.xchip.xc.hold) at=1.9u
 meas tran vdd_pre find v(bvdd) at=1.9u
 if hold_pre < 0.95*vdd_pre
   echo "Error: before release hold was not at vdd"
@@ -38,8 +39,8 @@ echo "fs_v = $&fs_v"
 echo "trdy_us = $&trdy_us"
 echo "t_lead_ns = $&tl"
 * PGA output and ph, for the lead sweep
-let vpga = v(xh.xchip.pga_p)-v(xh.xchip.pga_n)
-let phv = v(xh.xchip.ph)
+let vpga = v(xh.xchip.xc.pga_p)-v(xh.xchip.xc.pga_n)
+let phv = v(xh.xchip.xc.ph)
 wrdata $TAG.wave.txt vpga phv
 .endc
 .end

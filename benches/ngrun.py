@@ -7,12 +7,8 @@ signoff's corner header and cell netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and
 with its .param lines set, runs ngspice in $SIGNOFF_DIR, and returns the figures it printed
 ("name = number"). It stops the bench (non-zero exit) on an ngspice error, a failed measure, a
 missing figure, an operating point that ngspice could find only by its transient fallback, or a
-co-simulation that did not load (design review D9).
-
-A transient that stops with 'timestep too small' at the deck's own setting is run once more at
-the tighter FALLBACK, and counted: run() returns reruns = 1, the bench prints it, and the row
-offset_one_setting holds every offset transient to none (design review R2; open while any
-stops). The stopped log stays beside the run as NAME.stopped.log.
+co-simulation that did not load, or a transient that stopped (design review D9, R7). Every deck
+runs at the harness's one tolerance setting.
 """
 import os
 import re
@@ -22,8 +18,6 @@ import sys
 
 ROOT = os.getcwd()
 SEQ = "build/rtl/nashrx_seq.vvp"
-# tighter than every deck's own setting; a later .option line overrides an earlier one
-FALLBACK = ".option reltol=5e-5 chgtol=3e-13"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -81,14 +75,6 @@ def run(deck, tag, params, want):
     if os.path.basename(SEQ) in deck_text:
         shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
     proc, text, log = simulate(folder, tag, deck_text)
-    reruns = 0
-    if "Timestep too small" in text:
-        os.replace(log, log[:-4] + ".stopped.log")
-        deck_text = deck_text.replace("\n.control\n", f"\n{FALLBACK}\n.control\n", 1)
-        if FALLBACK not in deck_text:
-            fail(f"{deck} has no .control line to put the fallback setting before")
-        proc, text, log = simulate(folder, tag, deck_text)
-        reruns = 1
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
     for bad in ("Error", "failed!", "Transient op", "simulation(s) aborted",
@@ -106,7 +92,6 @@ def run(deck, tag, params, want):
     missing = [w for w in want if w not in figures]
     if missing:
         fail(f"{log} printed no {', '.join(missing)}")
-    figures["reruns"] = reruns
     return figures
 
 

@@ -1,62 +1,71 @@
-* nashrx offset deck: output offset at code 7, no field, one plate-offset sign (vos_plate)
-* Run twice by benches/offset.py (+800 uV, then -800 uV), with the same mismatch draw. The chip
-* is driven through its bond wires, the real level shifters, the shared bias tree and the
-* sequencer (design review D9). pd is held 0.1 us (every latch and bias is cleared asynchronously
-* and sits in power-down from the operating point on); the sequencer releases the channel 16
-* clock cycles after the synchronised release and the clock watch's first clear (at about 9.7 us).
-* The settled output offset is taken without waiting the 26-33 us that the AAF needs to settle
-* (design review D10: the whole CI within 90 minutes): at DC the Sallen-Key's resistors carry no
-* current, so each leg's output is the mean of its demodulator output plus its buffer's error,
-* out - n2 (n2 is the buffer's + input). vo_mv = mean(dem_p - dem_n) over 2 whole clock periods
-* + mean((outp - n2p) - (outn - n2n)), both over 13.5-14.5 us (3.8-4.8 us after the release),
-* when the PGA and demodulator have settled and the AAF's slope puts under 30 uV on out - n2.
-* On a 36 us run of this deck at typ (sample seed 1) this sum stayed within 0.69-0.74 mV from
-* 3.3 us after the release to the end, while the output itself still rang from the release by
-* up to 2.2 mV at 36 us. vo_end_mv is the output itself over the same window (the AAF not yet
-* settled: printed for comparison only).
-* The run stops with an error when en, hold or short were not at their rails before the release,
-* or rdy did not rise.
-.include cells/nashrx.sp
+* nashrx offset: code-7 output offset at both plate-offset signs, then the full-scale gain check
+.include cells/nashrx_core.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
 .include benches/harness.sp
 
+* The core alone, from its active operating point with hold and short high; the sequencer's
+* outputs come from the harness's sources at its timing, and hold and short fall at 0.2 us.
+* The AAF needs 26-33 us to settle, but at DC its resistors carry no current, so each leg's
+* output is its demodulator output plus its buffer's error (out - n2): vo = mean(dem) + mean(out
+* - n2), over two whole clock periods from 2.125 us after the release (settled within 2 uV from
+* 1.5 us on at typ). Every window starts and ends mid-phase: meas avg takes the time points
+* nearest its ends, and at a clock edge the demodulated PGA offset (tens of mV, chopped) put up
+* to 0.6 mV of error on a two-period mean. The field then starts (+800 uV run only) and the demodulated mean over the two
+* periods from 1 us later is the gain check, 2-3% under its settled value (the PGA's AC link):
+* a sample whose preamp or PGA lost its gain reads far below full scale.
+* The core deck's own setting: reltol 2e-4 and chgtol 3e-12 C take two thirds of the harness's
+* time points at the clock edges and move the offset by about 20 uV. The chip decks keep the
+* harness's: at this setting their start-up stopped 3.9 ns after a falling clock edge, behind
+* the sequencer's bridges, which the core deck does not have.
+.option reltol=2e-4 chgtol=3e-12
 .param vos_plate=800u
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
-xh bvdd bvddl outp outn rdy fld harness vos={vos_plate} bfs=0 tpd=0.1u code=7
-* looser than the harness: reltol 2e-4 and chgtol 1e-11 C halve the time points, which the logic's
-* edges crowd; on six samples of four corners the figure stayed within 0.15 mV of 1e-4 and 3e-12 C
-.option reltol=2e-4 chgtol=1e-11
-.save v(bvdd) v(outp) v(outn) v(rdy) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
+xh bvdd bvddl outp outn fld harness_core nrel=0 nfon=7 vos={vos_plate} bfs=1.25m code=7
+.save v(bvdd) v(outp) v(outn) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
 + v(xh.xchip.dem_p) v(xh.xchip.dem_n) v(xh.xchip.xaaf.n2p) v(xh.xchip.xaaf.n2n)
 
 .control
-tran 10n 14.5u 0 20n
-meas tran en_pre find v(xh.xchip.en) at=0.05u
-meas tran hold_pre find v(xh.xchip.hold) at=0.05u
-meas tran short_pre find v(xh.xchip.short) at=0.05u
-meas tran vdd_pre find v(bvdd) at=0.05u
-if (en_pre > 0.05) | (hold_pre < 0.95*vdd_pre) | (short_pre < 0.95*vdd_pre)
-  echo "Error: before release en, hold or short was not at its rail"
+* +800 uV: offset, then the field
+tran 10n 5.6u 0 20n
+meas tran en_pre find v(xh.xchip.en) at=0.1u
+meas tran hold_pre find v(xh.xchip.hold) at=0.1u
+meas tran short_pre find v(xh.xchip.short) at=0.1u
+meas tran vdd_pre find v(bvdd) at=0.1u
+if (en_pre < 0.95*vdd_pre) | (hold_pre < 0.95*vdd_pre) | (short_pre < 0.95*vdd_pre)
+  echo "Error: before the release en, hold or short was not at vdd"
   quit 1
 end
-meas tran trdy when v(rdy)=0.5 rise=1
 let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
 let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
-let vd = v(outp)-v(outn)
-if trdy > 10u
-  echo "Error: rdy rose later than 10 us: the window is not 3.5 us or more after the release"
+meas tran dem avg vdem from=2.325u to=3.325u
+meas tran buf avg vbuf from=2.325u to=3.325u
+meas tran fs avg vdem from=4.575u to=5.575u
+let vos_pos_mv = (dem + buf)*1000
+echo "vos_pos_mv = $&vos_pos_mv"
+echo "fs_dem_v = $&fs"
+set vpos = "$&vos_pos_mv"
+
+* -800 uV, same draw
+alterparam vos_plate=-800u
+reset
+tran 10n 3.35u 0 20n
+meas tran en_pre find v(xh.xchip.en) at=0.1u
+meas tran hold_pre find v(xh.xchip.hold) at=0.1u
+meas tran short_pre find v(xh.xchip.short) at=0.1u
+meas tran vdd_pre find v(bvdd) at=0.1u
+if (en_pre < 0.95*vdd_pre) | (hold_pre < 0.95*vdd_pre) | (short_pre < 0.95*vdd_pre)
+  echo "Error: before the release en, hold or short was not at vdd"
   quit 1
 end
-meas tran dem avg vdem from=13.5u to=14.5u
-meas tran buf avg vbuf from=13.5u to=14.5u
-meas tran vend avg vd from=13.5u to=14.5u
-let vo_mv = (dem + buf)*1000
-let vo_end_mv = vend*1000
-let trdy_us = trdy*1e6
-echo "vo_mv = $&vo_mv"
-echo "vo_end_mv = $&vo_end_mv"
-echo "trdy_us = $&trdy_us"
+let vdem = v(xh.xchip.dem_p)-v(xh.xchip.dem_n)
+let vbuf = (v(outp)-v(xh.xchip.xaaf.n2p)) - (v(outn)-v(xh.xchip.xaaf.n2n))
+meas tran dem avg vdem from=2.325u to=3.325u
+meas tran buf avg vbuf from=2.325u to=3.325u
+let vos_neg_mv = (dem + buf)*1000
+let vos_diff_mv = ($vpos - vos_neg_mv)/2
+echo "vos_neg_mv = $&vos_neg_mv"
+echo "vos_diff_mv = $&vos_diff_mv"
 .endc
 .end

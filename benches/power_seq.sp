@@ -4,6 +4,7 @@
 * on, en must stay low and hold and short high. The current from the 3.3 V rail is taken over the
 * last 5 us of each phase: the AAF's capacitors charge towards the PGA's idle outputs through
 * its 1.1 MOhm for about 30 us after vdd comes up.
+.include cells/nashrx_core.sp
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp
@@ -12,16 +13,16 @@
 vdd bvdd 0 pwl(0 0 1u 0 11u {vdd})
 vddl bvddl 0 pwl(0 0 45u 0 50u {vddl})
 xh bvdd bvddl outp outn rdy fld harness vos=800u bfs=0 tpd=1 code=7
-.save v(bvdd) v(bvddl) i(vdd) v(xh.xchip.en) v(xh.xchip.hold) v(xh.xchip.short)
+.save v(bvdd) v(bvddl) i(vdd) v(xh.xchip.xc.en) v(xh.xchip.xc.hold) v(xh.xchip.xc.short)
 + v(xh.cvdd) v(xh.cvss)
 
 .control
 tran 10n 80u 0 50n
 let vchip = v(xh.cvdd) - v(xh.cvss)
 meas tran t_up when vchip=1.5 rise=1
-let en_rel = v(xh.xchip.en) - v(xh.cvss)
-let hold_rel = v(xh.xchip.hold) - v(xh.cvss) - 0.9*vchip
-let short_rel = v(xh.xchip.short) - v(xh.cvss) - 0.9*vchip
+let en_rel = v(xh.xchip.xc.en) - v(xh.cvss)
+let hold_rel = v(xh.xchip.xc.hold) - v(xh.cvss) - 0.9*vchip
+let short_rel = v(xh.xchip.xc.short) - v(xh.cvss) - 0.9*vchip
 meas tran en_max max en_rel from=t_up to=80u
 meas tran hold_min min hold_rel from=t_up to=80u
 meas tran short_min min short_rel from=t_up to=80u

@@ -3,6 +3,7 @@
 * is the mean over 8 whole clock periods after 16 us, with the full-scale field at code 7 and
 * the output load of 10 pF and 100 kOhm a leg. The reference current comes from its own
 * source, not from vdd.
+.include cells/nashrx_core.sp
 .include cells/nashrx.sp
 .include benches/plate.sp
 .include benches/bondwires.sp

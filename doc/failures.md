@@ -392,3 +392,33 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
   with slaved shares; the core stays on branch wt-pga2.
 
+
+## The offset run as a core deck
+- **Symptom:** the core deck's harness chose between the chip and the core with `.if` on an
+  instance parameter, and ngspice stopped with "unknown subckt nashrx" in the core deck, which
+  does not include the top level. **Cause:** ngspice resolves every subcircuit name inside a
+  `.subckt` before it drops the branch that `.if` leaves out. **Fix:** two harnesses, one for the
+  chip and one for the core, around a shared subcircuit of bench parts.
+- **Symptom:** a core-deck transient took 10 s a microsecond of one core at typ, as much as the
+  chip deck: 393 time points a microsecond, 70 of them within 10 ns of each clock edge, at 4.8
+  Newton iterations a point, 80% of the time in the MOS models. **Cause:** the clock edges (10 ps
+  from the sequencer's bridge, shaped by its 2 kOhm drive) and the level shifters that they
+  switch set the steps. **Fix:** the core deck starts from its active operating point and
+  releases hold at the first clock edge; its offset window moved to 2-3 us after the release
+  (settled within 2 uV from 1.5 us on, two mismatch draws at typ); and it runs at reltol 2e-4 and
+  chgtol 3e-12 C, which takes two thirds of the time points and moves the offset by 20-25 uV on
+  those draws. KLU at that setting stopped at the release edge (trouble at a bond wire node),
+  and method=trap saved 20% at the harness's setting; neither was kept.
+- **Symptom:** at reltol 2e-4 and chgtol 3e-12 C all five chip decks of the offset figure stopped
+  with 'timestep too small' at 1.454 us, 3.9 ns after a falling clock edge, with only ck running
+  (en high, hold high). **Cause:** not isolated; it is the signature of the stops in the earlier
+  offset runs, and the core deck, whose ck and ph come from sources with the same 10 ps edges,
+  does not stop there. The sequencer's dac_bridge sets no breakpoint at its ramp's end.
+  **Fix:** none yet; the chip decks keep the harness's setting (reltol 1e-4, chgtol 1e-12 C).
+- **Symptom:** on five typ samples the core deck's two signs differed by up to 0.21 mV, and
+  one-period means of the demodulated output, taken 0.2 us apart, swung by +-0.6 mV, where the
+  same waveform on a uniform grid gave -2 to -5 uV every period. **Cause:** meas avg takes the
+  time points nearest its from and to; a window that starts at a clock edge cuts the chopped PGA
+  offset (15 mV on that sample, a +-15 mV square wave after the demodulator) at a point that
+  depends on the time grid. **Fix:** every window of the offset, chip-offset and code-step decks
+  starts and ends 125 ns after a clock edge, mid-phase.
