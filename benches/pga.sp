@@ -95,6 +95,8 @@ let gm = mean(gains)
 let slope = mean((cc - cm)*(gains - gm)) / mean((cc - cm)*(cc - cm))
 let resid = gains - (gm + slope*(cc - cm))
 let dbnl = vecmax(abs(resid))
+* step from the end codes: a dead switch or a stuck g line flattens the line, which dbnl allows
+let step = (gains[7] - gains[0])/7
 let gv = gains[0]
 echo "gain_c0_db = $&gv"
 let gv = gains[1]
@@ -112,7 +114,8 @@ echo "gain_c6_db = $&gv"
 let gv = gains[7]
 echo "gain_c7_db = $&gv"
 echo "dbnl_db = $&dbnl"
-echo "step_db = $&slope"
+echo "step_db = $&step"
+echo "slope_db = $&slope"
 echo "vcm_v = $&vcm7"
 echo "ocm_v = $&ocm7"
 echo "idd_ma = $&idd7"
