@@ -13,17 +13,20 @@ XMq2p phbb phb vdd vdd sg13_hv_pmos w=1u l=0.4u
 * straight enable: NOR(phbb, xd), phbb matching phb's inverter delay
 XMa1n ea phbb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMa2n ea xd vss vss sg13_hv_nmos w=0.5u l=0.45u
-* series PMOS: the delayed input on the vdd side, so that the node between them floats only at
-* vdd, where the well holds it; the other way round it floated near vss, and the turn-off's
-* charge took it to -1.7 V
+* series PMOS with the delayed input on the vdd side (the other way round the node between them
+* floated near vss, and the turn-off's charge took it to -1.7 V). With both inputs high that node
+* was held by leakage alone, 7 mV above vdd at fast_cold, and the operating point needed the
+* transient fallback, so an NMOS on the delayed input ties it to vss then.
 XMa1p ea1 xd vdd vdd sg13_hv_pmos w=2u l=0.4u     ; series PMOS twice as wide
 XMa2p ea phbb ea1 vdd sg13_hv_pmos w=2u l=0.4u
+XMa3n ea1 xd vss vss sg13_hv_nmos w=0.5u l=0.45u   ; inner-node tie
 
 * crossed enable: NOR(phb, sd)
 XMb1n eb phb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb2n eb sd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb1p eb1 sd vdd vdd sg13_hv_pmos w=2u l=0.4u
 XMb2p eb phb eb1 vdd sg13_hv_pmos w=2u l=0.4u
+XMb3n eb1 sd vss vss sg13_hv_nmos w=0.5u l=0.45u   ; inner-node tie
 
 * gate drivers: sb, xb to the PMOS gates, s, x to the NMOS gates
 XMs1n sb ea vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -75,10 +78,13 @@ XMc3p ckdb c2 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMc4n ckd ckdb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMc4p ckd ckdb vdd vdd sg13_hv_pmos w=1u l=0.4u
 * rising edge: ck and ckdb both high for the delay; falling edge: ckb and ckd
+* In each stack the gate that is high while ck is low sits at the bottom, so r1 and r2 are at
+* vss while the clock is low (power-down too). With ckd at the bottom, r2 was held by leakage
+* alone and the operating point needed the transient fallback.
 XMr1a w  ck   r1 vss sg13_hv_nmos w=4u l=0.45u     ; stack empties Cw within the pulse at slow_cold
 XMr1b r1 ckdb vss vss sg13_hv_nmos w=4u l=0.45u
-XMr2a w  ckb  r2 vss sg13_hv_nmos w=4u l=0.45u
-XMr2b r2 ckd  vss vss sg13_hv_nmos w=4u l=0.45u
+XMr2a w  ckd  r2 vss sg13_hv_nmos w=4u l=0.45u
+XMr2b r2 ckb  vss vss sg13_hv_nmos w=4u l=0.45u
 XRw vdd w vss rppd w=0.5u l=1385u                  ; 720 kOhm
 XCw w vss cap_cmim w=41.6u l=41.6u                 ; 2.6 pF: RC 1.87 us
 * long-L first inverter: little crossbar current while w ramps

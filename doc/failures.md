@@ -392,3 +392,22 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
   with slaved shares; the core stays on branch wt-pga2.
 
+## Demodulator, its bench's operating point
+- **Symptom:** the demod bench found its operating point only by ngspice's transient fallback
+  (direct Newton, both gmin steppings and source stepping failed at typ). **Cause:** with ck low,
+  the clock watch's falling-edge stack had its top NMOS on (ckb) and its bottom one off (ckd), so
+  the node r2 between them sat 0.65 V below w, where the top device is at its threshold, and its
+  level was a balance of subthreshold and off-state leakage; 23 nA flowed from w through it. With
+  1 GOhm from r2 to ground, direct Newton converged. **Fix:** the stack's gates swapped (ckd on
+  top, ckb below), as the rising-edge stack already has them, so both inner nodes sit at vss while
+  ck is low (power-down too); w now sits within 1 uV of vdd at typ.
+- **Symptom:** with that, fast_cold still fell back to the transient. **Cause:** the crossed NOR's
+  node between its series PMOS (eb1), with both inputs high while ph is low, held by leakage
+  alone: 3.607 V against vdd 3.6 V in the fallback's solution; 1 GOhm from it to either rail let
+  gmin stepping converge. **Fix:** an inner-node tie in each NOR, a minimum NMOS from the node to
+  vss on the delayed input, so that node is the delayed input inverted in every state; the planted
+  fault's patch follows the new lines. Bench demod then found its operating point by dynamic gmin
+  stepping at the five corners and six crossings, with no transient fallback in any ngspice log;
+  demod_gap 2.76-4.66 ns (it was 2.26-4.01 ns), demod_watch 0.60-1.16 us, demod_watch_run 41 uV at
+  most (design runs, demod, five corners and six crossings, 2026-12-21). In the chip's power-down
+  state ph and ck are low too, so both nodes were left to leakage there as well.
