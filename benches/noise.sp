@@ -1,4 +1,8 @@
 * preamp noise bench: input-referred noise density at 2 MHz, plate thermal noise excluded
+* Terminal quantities only, so that it runs alike on the schematic and on an extracted preamp, whose
+* devices are renamed: the plate (xpl) is the bench's own device. The preamp's own share is summed
+* over every noise term inside the instance xp, whatever its devices are called, by
+* benches/noise_terms.py; the share of each of its devices is in the design deck benches/noise_op.sp.
 .include cells/hall_bias.sp
 .include cells/preamp.sp
 .include cells/hpf.sp
@@ -33,34 +37,26 @@ op
 * a failed operating point leaves no vector v(outp): the next line then stops the bench
 let vo_p = v(outp)
 ac lin 1 2e6 2e6
+* gain from the plate's sense terminals to the preamp's outputs
 let h = abs(v(outp)-v(outn))/abs(v(hp_sp)-v(hp_sn))
 
-* plate resistors removed in power, the rest referred to the sense terminals by h
+* noise at the preamp's outputs, referred to the sense terminals by h; the plate's four resistors
+* taken out in power
 noise v(outp,outn) vfld lin 1 2e6 2e6 1
 setplot noise1
+* every noise term of this plot and the gain, for benches/noise_terms.py
+let href = ac1.h
+set filetype=ascii
+write noise_terms.raw
 let vtot2 = onoise_spectrum^2
 let vpl2 = onoise_r.xpl.r1^2 + onoise_r.xpl.r2^2 + onoise_r.xpl.r3^2 + onoise_r.xpl.r4^2
 let vn_2meg_nv = 1e9*sqrt(vtot2 - vpl2)/ac1.h
 let vn_plate_nv = 1e9*sqrt(vpl2)/ac1.h
 let vn_total_nv = 1e9*sqrt(vtot2)/ac1.h
-
-* shares of the preamp's own devices, referred likewise; the rppd share must not be zero
-let vpair2 = onoise_n.xp.xm1.nsg13_hv_pmos^2 + onoise_n.xp.xm2.nsg13_hv_pmos^2
-let vbl2 = onoise_n.xp.xmbl1.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2.nsg13_hv_nmos^2
-let vrl2 = onoise_n.xp.xrl1.nr1^2 + onoise_n.xp.xrl2.nr1^2
-let vrppd2 = vrl2 + onoise_n.xp.xrc1.nr1^2 + onoise_n.xp.xrc2.nr1^2 + onoise_n.xp.xrx1.nr1^2 + onoise_n.xp.xrx2.nr1^2
-let vn_pair_nv = 1e9*sqrt(vpair2)/ac1.h
-let vn_bleeder_nv = 1e9*sqrt(vbl2)/ac1.h
-let vn_load_nv = 1e9*sqrt(vrl2)/ac1.h
-let vn_rppd_nv = 1e9*sqrt(vrppd2)/ac1.h
-let gain_h_db = db(ac1.h)
+let gain_db = db(ac1.h)
 echo "vn_2meg_nv = $&vn_2meg_nv"
-echo "vn_plate_nv = $&vn_plate_nv"
 echo "vn_total_nv = $&vn_total_nv"
-echo "vn_pair_nv = $&vn_pair_nv"
-echo "vn_bleeder_nv = $&vn_bleeder_nv"
-echo "vn_load_nv = $&vn_load_nv"
-echo "vn_rppd_nv = $&vn_rppd_nv"
-echo "gain_db = $&gain_h_db"
+echo "vn_plate_nv = $&vn_plate_nv"
+echo "gain_db = $&gain_db"
 .endc
 .end

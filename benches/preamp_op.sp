@@ -1,4 +1,5 @@
-* preamp design deck (schematic only): drain margins, conductances and loop gain of the cross-coupled pair
+* preamp design deck (schematic only): drain margins, conductances and loop gain of the cross-coupled pair,
+* resistor values and the figures of the cell's size comments; run by make design (design/design.toml)
 .include cells/hall_bias.sp
 .include cells/preamp.sp
 .include cells/hpf.sp
@@ -76,6 +77,25 @@ let gm_rk = @n.xp.xma.nsg13_hv_pmos[gm]*rk
 let gm_pair_rk = @n.xp.xm1.nsg13_hv_pmos[gm]*rk
 let id_core_ua = 1e6*abs(@n.xp.xma.nsg13_hv_pmos[ids])
 
+* the ratio resistors as the model takes them (r_dc of rppd: body and heads), and the currents and
+* voltages that the cell's size comments state
+let r_k_kohm = 1e-3*@n.xp.xrk.nr1[r_dc]
+let r_l_kohm = 1e-3*@n.xp.xrl1.nr1[r_dc]
+let r_x_kohm = 1e-3*@n.xp.xrx1.nr1[r_dc]
+let r_cg_kohm = 1e-3*@n.xp.xrcg.nr1[r_dc]
+let r_c_kohm = 1e-3*@n.xp.xrc1.nr1[r_dc]
+let vsd_pair_mv = 1e3*(v(xp.tail)-v(xp.dn))
+let vsd_cas_mv = 1e3*(v(xp.dn)-v(outn))
+let id_pair_ma = 1e3*abs(@n.xp.xm1.nsg13_hv_pmos[ids])
+let id_ib_ua = 1e6*abs(@n.xp.xmb.nsg13_hv_pmos[ids])
+let id_sp_ua = 1e6*abs(@n.xp.xmsp.nsg13_hv_pmos[ids])
+let v_x_mv = 1e3*v(xp.x)
+let id_rep_ua = 1e6*abs(@n.xp.xmr.nsg13_hv_pmos[ids])
+let id_mirror_ua = 1e6*abs(@n.xp.xmnt.nsg13_hv_nmos[ids])
+* the CM sense's time constant: both Rc in parallel into both bleeder gates
+let c_blg_pf = 1e12*(@n.xp.xmbl1.nsg13_hv_nmos[cgg] + @n.xp.xmbl2.nsg13_hv_nmos[cgg])
+let tau_cmb_ns = 1e9*0.5*@n.xp.xrc1.nr1[r_dc]*1e-12*c_blg_pf
+
 * cross-coupled pair: DM transconductance 1/(Rs + 1/gm), Rs from the operating point (rppd is linear)
 let gx1 = 1/(v(xp.sx1)/@n.xp.xmx1.nsg13_hv_nmos[ids] + 1/@n.xp.xmx1.nsg13_hv_nmos[gm])
 let gx2 = 1/(v(xp.sx2)/@n.xp.xmx2.nsg13_hv_nmos[ids] + 1/@n.xp.xmx2.nsg13_hv_nmos[gm])
@@ -89,10 +109,18 @@ let g0 = ydm + op1.gx
 let loop_gain = op1.gx/g0
 let g0_us = 1e6*g0
 let mos_share = (op1.g_pair_us + op1.g_bl_us)/g0_us
+let bl_share = op1.g_bl_us/g0_us
 
+echo "margin_min_mv = $&op1.margin_min_mv"
+echo "margin_pair_mv = $&op1.margin_pair_mv"
+echo "margin_cas_mv = $&op1.margin_cas_mv"
+echo "margin_bl_mv = $&op1.margin_bl_mv"
+echo "margin_x_mv = $&op1.margin_x_mv"
+echo "margin_tail_mv = $&op1.margin_tail_mv"
 echo "loop_gain = $&loop_gain"
 echo "g0_us = $&g0_us"
 echo "mos_share = $&mos_share"
+echo "bl_share = $&bl_share"
 echo "gx_us = $&op1.gx_us"
 echo "g_pair_us = $&op1.g_pair_us"
 echo "g_bl_us = $&op1.g_bl_us"
@@ -105,11 +133,20 @@ echo "gm_bl_ms = $&op1.gm_bl_ms"
 echo "id_tail_ma = $&op1.id_tail_ma"
 echo "id_bl_ua = $&op1.id_bl_ua"
 echo "id_x_ua = $&op1.id_x_ua"
-echo "margin_min_mv = $&op1.margin_min_mv"
-echo "margin_pair_mv = $&op1.margin_pair_mv"
-echo "margin_cas_mv = $&op1.margin_cas_mv"
-echo "margin_bl_mv = $&op1.margin_bl_mv"
-echo "margin_x_mv = $&op1.margin_x_mv"
-echo "margin_tail_mv = $&op1.margin_tail_mv"
+echo "r_k_kohm = $&op1.r_k_kohm"
+echo "r_l_kohm = $&op1.r_l_kohm"
+echo "r_x_kohm = $&op1.r_x_kohm"
+echo "r_cg_kohm = $&op1.r_cg_kohm"
+echo "r_c_kohm = $&op1.r_c_kohm"
+echo "vsd_pair_mv = $&op1.vsd_pair_mv"
+echo "vsd_cas_mv = $&op1.vsd_cas_mv"
+echo "id_pair_ma = $&op1.id_pair_ma"
+echo "id_ib_ua = $&op1.id_ib_ua"
+echo "id_sp_ua = $&op1.id_sp_ua"
+echo "v_x_mv = $&op1.v_x_mv"
+echo "id_rep_ua = $&op1.id_rep_ua"
+echo "id_mirror_ua = $&op1.id_mirror_ua"
+echo "c_blg_pf = $&op1.c_blg_pf"
+echo "tau_cmb_ns = $&op1.tau_cmb_ns"
 .endc
 .end
