@@ -61,8 +61,8 @@ XM1a c1a inp s1a vss sg13_hv_nmos w=70u l=0.45u ng=7    $ 300 uA, gm ~3 mS; Cin 
 XM1b c1b inn s1b vss sg13_hv_nmos w=70u l=0.45u ng=7
 XMC1a d1a vc1 c1a vss sg13_hv_nmos w=40u l=0.45u ng=4   $ no Miller on Cgd1
 XMC1b d1b vc1 c1b vss sg13_hv_nmos w=40u l=0.45u ng=4
-XRL1a vdd d1a vss rppd w=0.5u l=32.96u                  $ 17.0 kOhm: code-7 gain at typ for 1.0 V of full scale; tau1 3.2 ns with the link
-XRL1b vdd d1b vss rppd w=0.5u l=32.96u
+XRL1a vdd d1a vss rppd w=0.5u l=32.55u                  $ 16.7 kOhm: code-7 gain at typ for 1.0 V of full scale; tau1 3.2 ns with the link
+XRL1b vdd d1b vss rppd w=0.5u l=32.55u
 XMB1a d1a pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23    $ 230 of the 300 uA: RL1 drops ~1 V
 XMB1b d1b pb1 vdd vdd sg13_hv_pmos w=184u l=1u ng=23
 XMT1a s1a nt1 vss vss sg13_hv_nmos w=120u l=1u ng=30     $ 300 uA split tail, 30 units

@@ -54,11 +54,11 @@ build/signoff/nashrx/report.json after `make test`, and CI prints them).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| preamplifier gain in circuit | 39.0-40.5 dB | 39.23-39.58 dB at the five corners, vdd 3.0 and 3.6 V; 39.12-39.85 dB over the mismatch samples | design runs of 2026-12-21, preamp |
-| PGA code-7 gain in circuit (project) | 41.9-44.2 dB | 42.05-43.88 dB at the five corners, vdd 3.0 and 3.6 V; 41.65 dB at ss_bcs_hot and 44.26 dB at ff_wcs_cold: **pending** | design runs of 2026-12-21, pga and crossed pga |
+| preamplifier gain in circuit | 39.0-40.5 dB | 39.41-39.78 dB at the five corners, vdd 3.0 and 3.6 V; 39.31-40.07 dB over the mismatch samples; 39.32-39.78 dB at the crossings | design runs of 2026-12-21 (after the ratio resistors went to one width), preamp and crossed preamp |
+| PGA code-7 gain in circuit (project) | 41.9-44.2 dB | 41.96-43.78 dB at the five corners, vdd 3.0 and 3.6 V; 41.56 dB at ss_bcs_hot (44.16 dB at ff_wcs_cold): **pending** | design runs of 2026-12-21 (stage-1 load 16.7 kOhm), pga and crossed pga |
 | phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.3-79.8, 56.1-67.8, 55.9-60.6 deg at the five corners | design run, loops |
 | bias start-up: current, time to 1% | 5-20 uA, 8 us | 9.97 uA, 2.84 us at typ | design run, startup |
-| preamplifier noise at 2 MHz | 4.7 nV/rtHz | 2.67 nV/rtHz at typ (schematic) | design run, noise |
+| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.18 nV/rtHz, 2.66 at typ (schematic; the preamp's own devices 3.18) | design runs of 2026-12-21, noise and noise_op |
 | clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold | the CI run of commit 4b6e59c |
 | power sequence (D7): current, vddl absent then pd | 1 uA | 0.275 uA at fast_hot | the CI run of commit 4b6e59c |
 | power-down current, fast_hot, clk running | 1 uA | 0.097 uA | the CI run of commit 4b6e59c |
@@ -87,4 +87,6 @@ The designer's targets:
     make corners CODE=7   # full scale at the five corners, then the 30-sample mismatch run of offset
     make wake             # power-down release to a settled output, at every corner
     make crossed          # the short block benches at the crossings, recorded in doc/crossed.md
+    make design           # schematic design decks (design/design.toml): the preamp's operating point
+                          # and its devices' noise shares at the five corners, in build/design
     make test             # the sign-off run that CI makes

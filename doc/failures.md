@@ -392,3 +392,36 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   to the cascode's gate the core started, but only about 8 us after en. The tree keeps the PGA
   with slaved shares; the core stays on branch wt-pga2.
 
+
+## Preamplifier made ready for layout (sixth pass)
+- **Symptom:** with every device of cells/preamp.sp renamed as a flat extraction names them (X0,
+  X1, ..., C0, ...), bench noise stopped with 'Error: RHS "onoise_n.xp.xm1.nsg13_hv_pmos^2 + ..."
+  invalid' (design review R8). **Cause:** it printed each device's share by its name, and any
+  ngspice error voids the run of the row preamp_noise, which binds the extracted preamp.
+  **Fix:** benches/noise.sp prints terminal figures only (vn_2meg_nv, vn_total_nv, vn_plate_nv,
+  gain_db); the preamp's own share (vn_preamp_nv) is half the power of every noise term under the
+  bench's instance xp, summed by benches/noise_terms.py, whatever the devices are called. The
+  shares by device went to the design deck benches/noise_op.sp, and preamp_op left the sign-off
+  configuration; both run from design/design.toml (make design). On the renamed copy, benches
+  preamp, kick and noise (all their rows and samples) and crossed preamp and kick printed every
+  figure as on the normal netlist.
+- **Symptom:** the ratio resistors were of three widths: Rk and RL 2 um, Rx 1 um, Rcg and Rc
+  0.5 um, whose drawn ratios do not track (the model's 260 Ohm/sq comes out 254.5 Ohm/sq at 0.5 um
+  and 259.9 at 2 um, from its width bias and head resistance). **Fix:** all 1 um (256.9 Ohm/um
+  and 70 Ohm of heads at typ), lengths for the same values.
+- **Symptom:** the input pair's drain margin was 155 mV at slow_cold, 159-172 mV at the other
+  cold corners and crossings. **Cause:** the pair's Vsd is the replica's Vsg less the cascode's
+  plus I x Rcg, and I follows the constant-gm core, which is least cold (6.8 uA in the replica at
+  slow_cold, 12.4 uA at ss_bcs_hot). **Fix:** Rcg 55.4 to 64.5 kOhm: 205 mV at slow_cold and
+  209-320 mV at every other corner and crossing (design deck preamp_op). The cascodes pay at the
+  hot bcs crossings, where the output CM is highest (1.26 V at ss_bcs_hot): their margin went from
+  156 to 123 mV at ss_bcs_hot and from 192 to 153 mV at ff_hot_3v0, and the gain there rose by the
+  same 0.19 dB as elsewhere.
+- **Symptom:** the preamp's gain sat low in its 39.0-40.5 dB window: 39.12-39.85 dB over the
+  corners, vdd and the mismatch samples, 39.14 dB at ss_bcs_hot. **Cause:** the -0.18 dB trim of
+  Rx for full scale at typ. **Fix:** Rx 20.6 to 19.5 kOhm (loop gain 0.303 to 0.318 at typ),
+  +0.20 dB: 39.41-39.78 dB at the five corners and vdd 3.0 and 3.6 V, 39.31-40.07 dB over the
+  mismatch samples, 39.32-39.78 dB at the crossings. So that the channel gains only 0.1 dB (full
+  scale at typ was 1.024 V against 0.95-1.05 V), the PGA's stage-1 load went from 16.9 to
+  16.7 kOhm (-0.10 dB at code 7): 41.96-43.78 dB at the five corners, 41.56 dB at ss_bcs_hot
+  (pending, 41.65 dB before).
