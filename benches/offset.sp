@@ -14,11 +14,6 @@
 * to 0.6 mV of error on a two-period mean. The field then starts (+800 uV run only) and the demodulated mean over the two
 * periods from 1 us later is the gain check, 2-3% under its settled value (the PGA's AC link):
 * a sample whose preamp or PGA lost its gain reads far below full scale.
-* The core deck's own setting: reltol 2e-4 and chgtol 3e-12 C take two thirds of the harness's
-* time points at the clock edges and move the offset by about 20 uV. The chip decks keep the
-* harness's: at this setting their start-up stopped 3.9 ns after a falling clock edge, behind
-* the sequencer's bridges, which the core deck does not have.
-.option reltol=2e-4 chgtol=3e-12
 .param vos_plate=800u
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}

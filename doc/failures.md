@@ -404,16 +404,17 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   from the sequencer's bridge, shaped by its 2 kOhm drive) and the level shifters that they
   switch set the steps. **Fix:** the core deck starts from its active operating point and
   releases hold at the first clock edge; its offset window moved to 2-3 us after the release
-  (settled within 2 uV from 1.5 us on, two mismatch draws at typ); and it runs at reltol 2e-4 and
-  chgtol 3e-12 C, which takes two thirds of the time points and moves the offset by 20-25 uV on
-  those draws. KLU at that setting stopped at the release edge (trouble at a bond wire node),
+  (settled within 2 uV from 1.5 us on, two mismatch draws at typ); and reltol 2e-4 and chgtol
+  3e-12 C take two thirds of the time points and move the offset by 20-25 uV on those draws. KLU at that setting stopped at the release edge (trouble at a bond wire node),
   and method=trap saved 20% at the harness's setting; neither was kept.
 - **Symptom:** at reltol 2e-4 and chgtol 3e-12 C all five chip decks of the offset figure stopped
   with 'timestep too small' at 1.454 us, 3.9 ns after a falling clock edge, with only ck running
-  (en high, hold high). **Cause:** not isolated; it is the signature of the stops in the earlier
-  offset runs, and the core deck, whose ck and ph come from sources with the same 10 ps edges,
-  does not stop there. The sequencer's dac_bridge sets no breakpoint at its ramp's end.
-  **Fix:** none yet; the chip decks keep the harness's setting (reltol 1e-4, chgtol 1e-12 C).
+  (en high, hold high), the signature of the stops in the earlier offset runs. **Cause:** not
+  isolated; the likeliest is the clock watch's falling-edge stack, whose inner node was left to
+  leakage while ck was low (next section), switched at every falling ck edge. **Fix:** with the
+  demodulator's two leakage-held nodes tied, the same five chip decks ran through at that
+  setting (design run, chip offset deck, typ, samples 1-5), and it became the harness's setting
+  for every chip and core deck.
 - **Symptom:** on five typ samples the core deck's two signs differed by up to 0.21 mV, and
   one-period means of the demodulated output, taken 0.2 us apart, swung by +-0.6 mV, where the
   same waveform on a uniform grid gave -2 to -5 uV every period. **Cause:** meas avg takes the
