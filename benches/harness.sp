@@ -22,13 +22,14 @@
 .func b1(c) {floor(c/2) - 2*floor(c/4)}
 .func b0(c) {c - 2*floor(c/2)}
 
-* One setting for every chip and core deck. trtol back to its default of 7 (XSPICE cuts it to
-* 1). reltol 2e-4 and chgtol 3e-12 C take two thirds of the time points of 1e-4 and 1e-12 C at the
-* clock edges, and move the offset by 20-25 uV. ngspice's own solver, not KLU: KLU failed the
-* power-down operating point of three of four mismatch samples at fast_cold.
+* trtol back to its default of 7 (XSPICE cuts it to 1); chgtol 1e-12 C, because the default
+* 1e-14 C crowds the time steps on the logic's femtofarad nodes. At reltol 2e-4 and chgtol
+* 3e-12 C 3 of 27 chip transients stopped 7.5-8.5 ns after a falling clock edge. ngspice's own
+* solver, not KLU: KLU failed the power-down operating point of three of four mismatch samples
+* at fast_cold.
 * rshunt: 1 pS from every node to ground, about a junction's leakage at room temperature. Without
 * it 3 of 30 typ samples found their power-down operating point only by the transient fallback
-.option method=gear xtrtol=7 reltol=2e-4 chgtol=3e-12 rshunt=1e12
+.option method=gear xtrtol=7 reltol=1e-4 chgtol=1e-12 rshunt=1e12
 * the chip with its sequencer
 .subckt harness bvdd bvddl outp outn rdy fld vos=0 bfs=1.25m tlead={t_lead} tclk=200n tpd=2u code=7
 + nclk=0 tgap=0 nfon=0 code2=-1 tcode=1 code3=-1 tcode3=2

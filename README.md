@@ -21,11 +21,16 @@ from power-down in a fixed time.
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/` (one a file; the reason for each size
-stands beside the device, and each routed net carries its estimated wire load), wired with the
-sequencer and the supply decoupling in `cells/nashrx.sp`; the sequencer also orders the analog
-start-up (su[3:1]). The sequencer is `rtl/nashrx_seq.sv`, simulated inside the decks
-by ngspice's d_cosim with Icarus. The plate, bond wires and chip harness of the benches are
-`benches/plate.sp`, `benches/bondwires.sp` and `benches/harness.sp`. `doc/design_review.rst` is
+stands beside the device, and each routed net carries its estimated wire load). They are wired
+into the analog core in `cells/nashrx_core.sp`, with the level shifters, the drive and route of
+the sequencer's outputs, the supply decoupling and the wire loads between the blocks; the top
+level `cells/nashrx.sp` adds the sequencer, which also orders the analog start-up (su[3:1]). The
+sequencer is `rtl/nashrx_seq.sv`, simulated inside the chip decks by ngspice's d_cosim with
+Icarus. The mismatch run of offset simulates the core alone, with the sequencer's outputs from
+sources at its timing, so that both plate-offset signs run in one ngspice process. The plate,
+bond wires and the harnesses of the chip and the core are `benches/plate.sp`,
+`benches/bondwires.sp` and `benches/harness.sp`; `design/design.toml` holds the schematic design
+decks that no sign-off row reads (`make design`). `doc/design_review.rst` is
 the project's review table (each review finding with its failing case, fix and test),
 `doc/failures.md` the design failures met, `doc/crossed.md` the last run of `make crossed`.
 

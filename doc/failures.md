@@ -414,7 +414,16 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   leakage while ck was low (next section), switched at every falling ck edge. **Fix:** with the
   demodulator's two leakage-held nodes tied, the same five chip decks ran through at that
   setting (design run, chip offset deck, typ, samples 1-5), and it became the harness's setting
-  for every chip and core deck.
+  for every chip and core deck for one clean-clone sign-off run of commit f4bd53c. There 6 of
+  the 150 core decks stopped 6-11 ns after a clock edge with trouble at the vdd bond wire's inner
+  node, and 3 of the 27 chip transients (supply at typ, fullscale's second release at typ,
+  code_step at slow_cold) 7.5-8.5 ns after a falling clock edge, cause unrecorded; the run ended
+  SIGNOFF FAIL after 51 minutes. The chip decks went back to reltol 1e-4 and chgtol 1e-12 C, on
+  which no chip transient has stopped in the sign-off runs since the start-up was ordered. The
+  six stopped core decks ran through at reltol 1e-4 with chgtol 1e-12, 3e-12 C and at reltol
+  2e-4 with chgtol 1e-12 C; reltol 2e-4 moved their offset by up to 0.1 mV against 1e-4, chgtol
+  3e-12 C by 7-27 uV. The core deck keeps reltol 1e-4 with chgtol 3e-12 C, about 25% faster
+  than 1e-12 C.
 - **Symptom:** on five typ samples the core deck's two signs differed by up to 0.21 mV, and
   one-period means of the demodulated output, taken 0.2 us apart, swung by +-0.6 mV, where the
   same waveform on a uniform grid gave -2 to -5 uV every period. **Cause:** meas avg takes the
