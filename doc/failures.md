@@ -424,6 +424,13 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   2e-4 with chgtol 1e-12 C; reltol 2e-4 moved their offset by up to 0.1 mV against 1e-4, chgtol
   3e-12 C by 7-27 uV. The core deck keeps reltol 1e-4 with chgtol 3e-12 C, about 25% faster
   than 1e-12 C.
+- **Symptom:** in the next clean-clone run (commit 3cafbc8) the core deck of fast_cold sample 19
+  stopped at 2.203 us, 3.4 ns after a rising clock edge, at both signs, trouble at the vdd bond
+  wire's inner node. **Cause:** the bench's bond wire was an inductor and a resistor with no
+  capacitance at its inner node or at the pad, so the node's voltage followed every current step
+  of the clock edges with nothing to hold it. **Fix:** the supply pads' own capacitance, 1 pF from
+  cvdd and cvddl to cvss (pad metal and ESD clamp); with it that deck and the six that had stopped
+  at reltol 2e-4 and chgtol 3e-12 C ran through at that setting.
 - **Symptom:** on five typ samples the core deck's two signs differed by up to 0.21 mV, and
   one-period means of the demodulated output, taken 0.2 us apart, swung by +-0.6 mV, where the
   same waveform on a uniform grid gave -2 to -5 uV every period. **Cause:** meas avg takes the
