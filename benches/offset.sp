@@ -14,9 +14,6 @@
 * to 0.6 mV of error on a two-period mean. The field then starts (+800 uV run only) and the demodulated mean over the two
 * periods from 1 us later is the gain check, 2-3% under its settled value (the PGA's AC link):
 * a sample whose preamp or PGA lost its gain reads far below full scale.
-* The core deck's one setting: chgtol 3e-12 C takes about 25% less time than the harness's 1e-12 C
-* and moves the offset by 7-27 uV; reltol stays at 1e-4, because 2e-4 moved it by up to 0.1 mV.
-.option chgtol=3e-12
 .param vos_plate=800u
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}

@@ -426,67 +426,12 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   than 1e-12 C.
 - **Symptom:** in the next clean-clone run (commit 3cafbc8) the core deck of fast_cold sample 19
   stopped at 2.203 us, 3.4 ns after a rising clock edge, at both signs, trouble at the vdd bond
-  wire's inner node. **Cause:** the bench's bond wire was an inductor and a resistor with no
-  capacitance at its inner node or at the pad, so the node's voltage followed every current step
-  of the clock edges with nothing to hold it. **Fix:** the supply pads' own capacitance, 1 pF from
-  cvdd and cvddl to cvss (pad metal and ESD clamp); with it that deck and the six that had stopped
-  at reltol 2e-4 and chgtol 3e-12 C ran through at that setting.
-- **Symptom:** on five typ samples the core deck's two signs differed by up to 0.21 mV, and
-  one-period means of the demodulated output, taken 0.2 us apart, swung by +-0.6 mV, where the
-  same waveform on a uniform grid gave -2 to -5 uV every period. **Cause:** meas avg takes the
-  time points nearest its from and to; a window that starts at a clock edge cuts the chopped PGA
-  offset (15 mV on that sample, a +-15 mV square wave after the demodulator) at a point that
-  depends on the time grid. **Fix:** every window of the offset, chip-offset and code-step decks
-  starts and ends 125 ns after a clock edge, mid-phase.
-
-## Demodulator, its bench's operating point
-- **Symptom:** the demod bench found its operating point only by ngspice's transient fallback
-  (direct Newton, both gmin steppings and source stepping failed at typ). **Cause:** with ck low,
-  the clock watch's falling-edge stack had its top NMOS on (ckb) and its bottom one off (ckd), so
-  the node r2 between them sat 0.65 V below w, where the top device is at its threshold, and its
-  level was a balance of subthreshold and off-state leakage; 23 nA flowed from w through it. With
-  1 GOhm from r2 to ground, direct Newton converged. **Fix:** the stack's gates swapped (ckd on
-  top, ckb below), as the rising-edge stack already has them, so both inner nodes sit at vss while
-  ck is low (power-down too); w now sits within 1 uV of vdd at typ.
-- **Symptom:** with that, fast_cold still fell back to the transient. **Cause:** the crossed NOR's
-  node between its series PMOS (eb1), with both inputs high while ph is low, held by leakage
-  alone: 3.607 V against vdd 3.6 V in the fallback's solution; 1 GOhm from it to either rail let
-  gmin stepping converge. **Fix:** an inner-node tie in each NOR, a minimum NMOS from the node to
-  vss on the delayed input, so that node is the delayed input inverted in every state; the planted
-  fault's patch follows the new lines. Bench demod then found its operating point by dynamic gmin
-  stepping at the five corners and six crossings, with no transient fallback in any ngspice log;
-  demod_gap 2.76-4.66 ns (it was 2.26-4.01 ns), demod_watch 0.60-1.16 us, demod_watch_run 41 uV at
-  most (design runs, demod, five corners and six crossings, 2026-12-21). In the chip's power-down
-  state ph and ck are low too, so both nodes were left to leakage there as well.
-
-## Preamplifier made ready for layout (sixth pass)
-- **Symptom:** with every device of cells/preamp.sp renamed as a flat extraction names them (X0,
-  X1, ..., C0, ...), bench noise stopped with 'Error: RHS "onoise_n.xp.xm1.nsg13_hv_pmos^2 + ..."
-  invalid' (design review R8). **Cause:** it printed each device's share by its name, and any
-  ngspice error voids the run of the row preamp_noise, which binds the extracted preamp.
-  **Fix:** benches/noise.sp prints terminal figures only (vn_2meg_nv, vn_total_nv, vn_plate_nv,
-  gain_db; vn_2meg_nv is the preamplifier's noise with its load's, the plate's taken out). The
-  shares by device went to the design deck benches/noise_op.sp, and preamp_op left the sign-off
-  configuration; both run from design/design.toml (make design). On the renamed copy, benches
-  preamp, kick and noise (all their rows and samples) and crossed preamp and kick printed every
-  figure as on the normal netlist.
-- **Symptom:** the ratio resistors were of three widths: Rk and RL 2 um, Rx 1 um, Rcg and Rc
-  0.5 um, whose drawn ratios do not track (the model's 260 Ohm/sq comes out 254.5 Ohm/sq at 0.5 um
-  and 259.9 at 2 um, from its width bias and head resistance). **Fix:** all 1 um (256.9 Ohm/um
-  and 70 Ohm of heads at typ), lengths for the same values.
-- **Symptom:** the input pair's drain margin was 155 mV at slow_cold, 159-172 mV at the other
-  cold corners and crossings. **Cause:** the pair's Vsd is the replica's Vsg less the cascode's
-  plus I x Rcg, and I follows the constant-gm core, which is least cold (6.8 uA in the replica at
-  slow_cold, 12.4 uA at ss_bcs_hot). **Fix:** Rcg 55.4 to 64.5 kOhm: 205 mV at slow_cold and
-  209-320 mV at every other corner and crossing (design deck preamp_op). The cascodes pay at the
-  hot bcs crossings, where the output CM is highest (1.26 V at ss_bcs_hot): their margin went from
-  156 to 123 mV at ss_bcs_hot and from 192 to 153 mV at ff_hot_3v0, and the gain there rose by the
-  same 0.19 dB as elsewhere.
-- **Symptom:** the preamp's gain sat low in its 39.0-40.5 dB window: 39.12-39.85 dB over the
-  corners, vdd and the mismatch samples, 39.14 dB at ss_bcs_hot. **Cause:** the -0.18 dB trim of
-  Rx for full scale at typ. **Fix:** Rx 20.6 to 19.5 kOhm (loop gain 0.303 to 0.318 at typ),
-  +0.20 dB: 39.41-39.78 dB at the five corners and vdd 3.0 and 3.6 V, 39.31-40.07 dB over the
-  mismatch samples, 39.32-39.78 dB at the crossings. So that the channel gains only 0.1 dB (full
-  scale at typ was 1.024 V against 0.95-1.05 V), the PGA's stage-1 load went from 16.9 to
-  16.7 kOhm (-0.10 dB at code 7): 41.96-43.78 dB at the five corners, 41.56 dB at ss_bcs_hot
-  (pending, 41.65 dB before).
+  wire's inner node; with 1 pF from cvdd and cvddl to cvss added (commit 7ec487a), slow_hot sample
+  1 stopped likewise at 1.216 us. **Cause:** the bench's bond wire was an inductor and a resistor
+  with no capacitance at its inner node or at the pad, so the node followed every current step of
+  the clock edges with nothing to hold it; the stops depend on the time grid (slow_hot sample 1
+  ran through when only its first 1.5 us were simulated), so a few decks that run through prove
+  little. **Fix:** each pad's capacitance to the board, 1 pF from cvdd, cvss and cvddl to the
+  board ground (pad, ESD clamp and package pin), with which the seven stopped decks ran through at
+  reltol 2e-4 and at 1e-4 with chgtol 3e-12 C (design runs of 2026-12-21); and the core deck
+  back at the harness's reltol 1e-4 and chgtol 1e-12 C, at which no chip transient has stopped.
