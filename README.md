@@ -53,24 +53,29 @@ the project's review table (each review finding with its failing case, fix and t
 
 Schematic with estimated wire loads; nothing is drawn yet. Each figure names the run that made
 it; what is not met or not built stands in `signoff/pending` with its reason and best figure.
-"Design runs" are `signoff sim` runs of this tree on the date given, named by bench; the whole
-sign-off run is `bash .ci/run` on a clean clone (its figures are in
-build/signoff/nashrx/report.json after `make test`, and CI prints them).
+"The CI run" is `bash .ci/run` on a clean clone of commit 42c0e89 with an empty HOME
+(2026-12-21, 8 cores); "design runs" are `signoff sim` runs of this tree on that date, named by
+bench. Every figure is from the schematic.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| preamplifier gain in circuit | 39.0-40.5 dB | 39.41-39.78 dB at the five corners, vdd 3.0 and 3.6 V; 39.31-40.07 dB over the mismatch samples; 39.32-39.78 dB at the crossings | design runs of 2026-12-21 (after the ratio resistors went to one width), preamp and crossed preamp |
-| PGA code-7 gain in circuit (project) | 41.9-44.2 dB | 41.96-43.78 dB at the five corners, vdd 3.0 and 3.6 V; 41.56 dB at ss_bcs_hot (44.16 dB at ff_wcs_cold): **pending** | design runs of 2026-12-21 (stage-1 load 16.7 kOhm), pga and crossed pga |
-| phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.3-79.8, 56.1-67.8, 55.9-60.6 deg at the five corners | design run, loops |
-| bias start-up: current, time to 1% | 5-20 uA, 8 us | 9.97 uA, 2.84 us at typ | design run, startup |
-| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.18 nV/rtHz, 2.66 at typ (schematic; the preamp's own devices 3.18) | design runs of 2026-12-21, noise and noise_op |
-| clock stop (D8): hold, back within 1% | 2 us, 50 us | 0.61-1.18 us, 29.9-40.9 us at slow_hot and fast_cold | the CI run of commit 4b6e59c |
-| power sequence (D7): current, vddl absent then pd | 1 uA | 0.275 uA at fast_hot | the CI run of commit 4b6e59c |
-| power-down current, fast_hot, clk running | 1 uA | 0.097 uA | the CI run of commit 4b6e59c |
-| full scale at typ, wake at typ | 0.95-1.05 V, 50 us | 1.022 V, 36.5 us (with the 0.3 ns bridge edges behind 2 kOhm, before the route load and the demodulator's NOR order) | design runs of 2026-12-21, fullscale and wake |
-| full scale at every corner; offset, 3 sigma of 30 samples, either sign, worst corner; wake; active current at typ | 0.8-1.25 V; 5 mV; 50 us; 8 mA | 0.919-1.060 V (typ 1.024 V); 2.20 and 2.24 mV (stretch 2 mV missed); 30.8-42.1 us; 6.16 mA | the CI run of commit 4b6e59c (126 minutes, 850 core-minutes, SIGNOFF OPEN) |
-| offset transients at one setting (R2) | none stopped | 38 transients of 25 of 150 samples ran only at the fallback: **pending** | the CI run of commit 4b6e59c |
+| full scale at typ; at every corner | 0.95-1.05 V; 0.8-1.25 V | 1.035 V; 0.928 V (fast_hot) to 1.071 V (slow_cold) | the CI run |
+| release phase (D1), two releases 300 ns apart | +-0.5% | -0.015 to +0.123% | the CI run |
+| offset at code 7, 3 sigma of 30 samples, either plate-offset sign | 5 mV (stretch 2 mV) | 2.22-2.35 mV (mean and 3 sigma) at the five corners, worst at fast_hot; the stretch 2 mV missed | the CI run |
+| gain check of every offset sample (R9), demodulated full scale | 0.8-1.25 V | 0.831-1.127 V (lowest at fast_hot) | the CI run |
+| wake, power-down release to within 1% | 50 us | 30.8-42.6 us (slow_hot) | the CI run |
+| active current at typ; power-down current at fast_hot | 8 mA; 1 uA | 6.16 mA; 0.097 uA | the CI run |
+| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.18 nV/rtHz (plate 3.82, total 4.98) | the CI run |
+| preamplifier gain in circuit, vdd 3.0 and 3.6 V; mismatch samples at typ, slow_cold, fast_hot | 39.0-40.5 dB | 39.41-39.78 dB; 39.31-40.07 dB | the CI run |
+| PGA dB-nonlinearity; step; code 0; code 7 at vdd 3.0 and 3.6 V | 1 dB; 3.0-3.4 dB; 19.5-22.5 dB; 41.9-44.2 dB | 0.11-0.14 dB; 3.23-3.32 dB; 19.54-20.57 dB; 41.96-43.78 dB | the CI run |
+| code change while running (R10): code 7 over code 4; settling to 1% | 9.0-10.2 dB; 2 us | 9.56-9.88 dB; 0.5-2.0 us (2.0 us at typ, at the limit) | the CI run |
+| phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.4, 56.1, 55.9 deg at worst | the CI run |
+| bias start-up: current, time to 1% | 5-20 uA, 8 us | 7.49 uA, 3.23 us at worst | the CI run |
+| clock stop (D8): hold, back within 1% | 2 us, 50 us | hold 0.60-1.16 us, back 29.9-40.9 us at slow_hot and fast_cold | the CI run |
+| power sequence (D7): current, vddl absent then pd | 1 uA | 0.275 uA at fast_hot; en under 30 uV, hold and short at least 0.150 V above 90% of vdd at fast_hot, fast_cold and slow_cold | the CI run |
+| the crossings of process against supply, temperature and passives | as the rows | every row met but the PGA's code 7 (41.56 dB) and code 0 (19.41 dB) at ss_bcs_hot: **pending** | the CI run, crossed |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
+| sign-off run time on 8 cores | 45 minutes | 69.7 minutes, 491 core-minutes (about 245 minutes on 2 cores): **pending** | the CI run |
 
 ## Set up and test
 
