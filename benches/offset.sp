@@ -11,9 +11,10 @@
 * - n2), over two whole clock periods from 2.125 us after the release (settled within 2 uV from
 * 1.5 us on at typ). Every window starts and ends mid-phase: meas avg takes the time points
 * nearest its ends, and at a clock edge the demodulated PGA offset (tens of mV, chopped) put up
-* to 0.6 mV of error on a two-period mean. The field then starts (+800 uV run only) and the demodulated mean over the two
-* periods from 1 us later is the gain check, 2-3% under its settled value (the PGA's AC link):
-* a sample whose preamp or PGA lost its gain reads far below full scale.
+* to 0.6 mV of error on a two-period mean. The field then starts (+800 uV run only), and the
+* demodulated mean over the two periods from 1.1 us later is the gain check, 2-3% under its
+* settled value (the PGA's AC link): a sample whose preamp or PGA lost its gain reads far below
+* full scale.
 .param vos_plate=800u
 vdd bvdd 0 {vdd}
 vddl bvddl 0 {vddl}
