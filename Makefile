@@ -5,7 +5,7 @@ CONF    := signoff/nashrx.toml
 CORNERS := typ slow_hot slow_cold fast_hot fast_cold
 SEQ_VVP := build/rtl/nashrx_seq.vvp
 
-.PHONY: all rtl typ corners wake crossed design test clean
+.PHONY: all rtl typ corners wake crossed design test-scripts core test clean
 
 all: typ
 
@@ -46,6 +46,10 @@ empty :=
 space := $(empty) $(empty)
 design:
 	signoff sim design/design.toml preamp_op noise_op --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/design
+
+# the project's own scripts against hand-worked answers
+test-scripts:
+	python3 tests/test_merge_fingers.py
 
 # the sign-off run: the crossings, then the chip's configuration, whose last line decides (only
 # SIGNOFF PASS is signed off)
