@@ -47,6 +47,17 @@ space := $(empty) $(empty)
 design:
 	signoff sim design/design.toml preamp_op noise_op --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/design
 
+# the drawn preamp: Magic draws build/layout/preamp.gds, signoff extracts it, its parallel fingers
+# are merged into one device each (the netlist that the benches simulate), then its sign-off: DRC,
+# LVS, extraction, and the extracted offset and noise rows
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+core:
+	mkdir -p build/layout build/extracted
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp.tcl < /dev/null
+	signoff extract signoff/preamp.toml preamp
+	python3 layout/merge_fingers.py build/extracted/preamp.spice build/extracted/preamp_merged.spice
+	signoff run signoff/preamp.toml -j $(JOBS)
+
 # the project's own scripts against hand-worked answers
 test-scripts:
 	python3 tests/test_merge_fingers.py
