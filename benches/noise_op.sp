@@ -45,14 +45,14 @@ let vpl2 = onoise_r.xpl.r1^2 + onoise_r.xpl.r2^2 + onoise_r.xpl.r3^2 + onoise_r.
 let vn_2meg_nv = 1e9*sqrt(vtot2 - vpl2)/ac1.h
 
 * shares of the preamp's own devices, referred likewise; the rppd share must not be zero (pair:
-* XM1, XM2; bleeder: XMbl1, XMbl2; load: XRL1, XRL2; rppd: the loads, XRc and XRx; cascode: XMc1,
-* XMc2; cross: XMx1, XMx2)
-let vpair2 = onoise_n.xp.xm1.nsg13_hv_pmos^2 + onoise_n.xp.xm2.nsg13_hv_pmos^2
-let vbl2 = onoise_n.xp.xmbl1.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2.nsg13_hv_nmos^2
+* XM1a-d, XM2a-d; bleeder: XMbl1a-d, XMbl2a-d; load: XRL1, XRL2; rppd: the loads, XRc and XRx;
+* cascode: XMc1a-b, XMc2a-b; cross: XMx1a-b, XMx2a-b)
+let vpair2 = onoise_n.xp.xm1a.nsg13_hv_pmos^2 + onoise_n.xp.xm1b.nsg13_hv_pmos^2 + onoise_n.xp.xm1c.nsg13_hv_pmos^2 + onoise_n.xp.xm1d.nsg13_hv_pmos^2 + onoise_n.xp.xm2a.nsg13_hv_pmos^2 + onoise_n.xp.xm2b.nsg13_hv_pmos^2 + onoise_n.xp.xm2c.nsg13_hv_pmos^2 + onoise_n.xp.xm2d.nsg13_hv_pmos^2
+let vbl2 = onoise_n.xp.xmbl1a.nsg13_hv_nmos^2 + onoise_n.xp.xmbl1b.nsg13_hv_nmos^2 + onoise_n.xp.xmbl1c.nsg13_hv_nmos^2 + onoise_n.xp.xmbl1d.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2a.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2b.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2c.nsg13_hv_nmos^2 + onoise_n.xp.xmbl2d.nsg13_hv_nmos^2
 let vrl2 = onoise_n.xp.xrl1.nr1^2 + onoise_n.xp.xrl2.nr1^2
 let vrppd2 = vrl2 + onoise_n.xp.xrc1.nr1^2 + onoise_n.xp.xrc2.nr1^2 + onoise_n.xp.xrx1.nr1^2 + onoise_n.xp.xrx2.nr1^2
-let vcas2 = onoise_n.xp.xmc1.nsg13_hv_pmos^2 + onoise_n.xp.xmc2.nsg13_hv_pmos^2
-let vx2 = onoise_n.xp.xmx1.nsg13_hv_nmos^2 + onoise_n.xp.xmx2.nsg13_hv_nmos^2
+let vcas2 = onoise_n.xp.xmc1a.nsg13_hv_pmos^2 + onoise_n.xp.xmc1b.nsg13_hv_pmos^2 + onoise_n.xp.xmc2a.nsg13_hv_pmos^2 + onoise_n.xp.xmc2b.nsg13_hv_pmos^2
+let vx2 = onoise_n.xp.xmx1a.nsg13_hv_nmos^2 + onoise_n.xp.xmx1b.nsg13_hv_nmos^2 + onoise_n.xp.xmx2a.nsg13_hv_nmos^2 + onoise_n.xp.xmx2b.nsg13_hv_nmos^2
 let vn_cas_nv = 1e9*sqrt(vcas2)/ac1.h
 let vn_cross_nv = 1e9*sqrt(vx2)/ac1.h
 let vn_pair_nv = 1e9*sqrt(vpair2)/ac1.h

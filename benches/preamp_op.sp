@@ -32,14 +32,14 @@ op
 let vo_p = v(outp)
 
 * drain margins, Vds - Vdsat
-let m_pair1 = v(xp.tail)-v(xp.dn) - @n.xp.xm1.nsg13_hv_pmos[vdss]
-let m_pair2 = v(xp.tail)-v(xp.dp) - @n.xp.xm2.nsg13_hv_pmos[vdss]
-let m_cas1 = v(xp.dn)-v(outn) - @n.xp.xmc1.nsg13_hv_pmos[vdss]
-let m_cas2 = v(xp.dp)-v(outp) - @n.xp.xmc2.nsg13_hv_pmos[vdss]
-let m_bl1 = v(outp) - @n.xp.xmbl1.nsg13_hv_nmos[vdss]
-let m_bl2 = v(outn) - @n.xp.xmbl2.nsg13_hv_nmos[vdss]
-let m_x1 = v(outp)-v(xp.sx1) - @n.xp.xmx1.nsg13_hv_nmos[vdss]
-let m_x2 = v(outn)-v(xp.sx2) - @n.xp.xmx2.nsg13_hv_nmos[vdss]
+let m_pair1 = v(xp.tail)-v(xp.dn) - @n.xp.xm1a.nsg13_hv_pmos[vdss]
+let m_pair2 = v(xp.tail)-v(xp.dp) - @n.xp.xm2a.nsg13_hv_pmos[vdss]
+let m_cas1 = v(xp.dn)-v(outn) - @n.xp.xmc1a.nsg13_hv_pmos[vdss]
+let m_cas2 = v(xp.dp)-v(outp) - @n.xp.xmc2a.nsg13_hv_pmos[vdss]
+let m_bl1 = v(outp) - @n.xp.xmbl1a.nsg13_hv_nmos[vdss]
+let m_bl2 = v(outn) - @n.xp.xmbl2a.nsg13_hv_nmos[vdss]
+let m_x1 = v(outp)-v(xp.sx1) - @n.xp.xmx1a.nsg13_hv_nmos[vdss]
+let m_x2 = v(outn)-v(xp.sx2) - @n.xp.xmx2a.nsg13_hv_nmos[vdss]
 let m_tail = v(vddp)-v(xp.tail) - @n.xp.xmt.nsg13_hv_pmos[vdss]
 let margins = vector(9)
 let margins[0] = m_pair1
@@ -58,23 +58,23 @@ let margin_bl_mv = 1e3*min(m_bl1, m_bl2)
 let margin_x_mv = 1e3*min(m_x1, m_x2)
 let margin_tail_mv = 1e3*m_tail
 
-* conductances at the outputs, one side
-let gm_pair_ms = 1e3*@n.xp.xm1.nsg13_hv_pmos[gm]
-let gds_pair = @n.xp.xm1.nsg13_hv_pmos[gds]
-let gds_cas = @n.xp.xmc1.nsg13_hv_pmos[gds]
-let gm_cas = @n.xp.xmc1.nsg13_hv_pmos[gm]
+* conductances at the outputs, one side; a side's units (4 pair, 2 cascode, 4 bleeder, 2 cross) are equal
+let gm_pair_ms = 4e3*@n.xp.xm1a.nsg13_hv_pmos[gm]
+let gds_pair = 4*@n.xp.xm1a.nsg13_hv_pmos[gds]
+let gds_cas = 2*@n.xp.xmc1a.nsg13_hv_pmos[gds]
+let gm_cas = 2*@n.xp.xmc1a.nsg13_hv_pmos[gm]
 let g_pair_us = 1e6*gds_pair*gds_cas/(gm_cas + gds_cas + gds_pair)
-let g_bl_us = 1e6*@n.xp.xmbl1.nsg13_hv_nmos[gds]
+let g_bl_us = 4e6*@n.xp.xmbl1a.nsg13_hv_nmos[gds]
 let gds_tail_us = 1e6*@n.xp.xmt.nsg13_hv_pmos[gds]
 let id_tail_ma = 1e3*@n.xp.xmt.nsg13_hv_pmos[ids]
-let id_bl_ua = 1e6*@n.xp.xmbl1.nsg13_hv_nmos[ids]
-let gm_bl_ms = 1e3*@n.xp.xmbl1.nsg13_hv_nmos[gm]
-let id_x_ua = 1e6*@n.xp.xmx1.nsg13_hv_nmos[ids]
+let id_bl_ua = 4e6*@n.xp.xmbl1a.nsg13_hv_nmos[ids]
+let gm_bl_ms = 4e3*@n.xp.xmbl1a.nsg13_hv_nmos[gm]
+let id_x_ua = 2e6*@n.xp.xmx1a.nsg13_hv_nmos[ids]
 
 * constant-gm core: gm of XMa times Rk, and the pair's gm against it (both hold if the core tracks)
 let rk = abs((v(vddp)-v(xp.sk))/@n.xp.xmk.nsg13_hv_pmos[ids])
 let gm_rk = @n.xp.xma.nsg13_hv_pmos[gm]*rk
-let gm_pair_rk = @n.xp.xm1.nsg13_hv_pmos[gm]*rk
+let gm_pair_rk = 4*@n.xp.xm1a.nsg13_hv_pmos[gm]*rk
 let id_core_ua = 1e6*abs(@n.xp.xma.nsg13_hv_pmos[ids])
 
 * the ratio resistors as the model takes them (r_dc of rppd: body and heads), and the currents and
@@ -86,19 +86,19 @@ let r_cg_kohm = 1e-3*@n.xp.xrcg.nr1[r_dc]
 let r_c_kohm = 1e-3*@n.xp.xrc1.nr1[r_dc]
 let vsd_pair_mv = 1e3*(v(xp.tail)-v(xp.dn))
 let vsd_cas_mv = 1e3*(v(xp.dn)-v(outn))
-let id_pair_ma = 1e3*abs(@n.xp.xm1.nsg13_hv_pmos[ids])
+let id_pair_ma = 4e3*abs(@n.xp.xm1a.nsg13_hv_pmos[ids])
 let id_ib_ua = 1e6*abs(@n.xp.xmb.nsg13_hv_pmos[ids])
 let id_sp_ua = 1e6*abs(@n.xp.xmsp.nsg13_hv_pmos[ids])
 let v_x_mv = 1e3*v(xp.x)
 let id_rep_ua = 1e6*abs(@n.xp.xmr.nsg13_hv_pmos[ids])
 let id_mirror_ua = 1e6*abs(@n.xp.xmnt.nsg13_hv_nmos[ids])
 * the CM sense's time constant: both Rc in parallel into both bleeder gates
-let c_blg_pf = 1e12*(@n.xp.xmbl1.nsg13_hv_nmos[cgg] + @n.xp.xmbl2.nsg13_hv_nmos[cgg])
+let c_blg_pf = 4e12*(@n.xp.xmbl1a.nsg13_hv_nmos[cgg] + @n.xp.xmbl2a.nsg13_hv_nmos[cgg])
 let tau_cmb_ns = 1e9*0.5*@n.xp.xrc1.nr1[r_dc]*1e-12*c_blg_pf
 
 * cross-coupled pair: DM transconductance 1/(Rs + 1/gm), Rs from the operating point (rppd is linear)
-let gx1 = 1/(v(xp.sx1)/@n.xp.xmx1.nsg13_hv_nmos[ids] + 1/@n.xp.xmx1.nsg13_hv_nmos[gm])
-let gx2 = 1/(v(xp.sx2)/@n.xp.xmx2.nsg13_hv_nmos[ids] + 1/@n.xp.xmx2.nsg13_hv_nmos[gm])
+let gx1 = 1/(v(xp.sx1)/(2*@n.xp.xmx1a.nsg13_hv_nmos[ids]) + 1/(2*@n.xp.xmx1a.nsg13_hv_nmos[gm]))
+let gx2 = 1/(v(xp.sx2)/(2*@n.xp.xmx2a.nsg13_hv_nmos[ids]) + 1/(2*@n.xp.xmx2a.nsg13_hv_nmos[gm]))
 let gx = (gx1+gx2)/2
 let gx_us = 1e6*gx
 

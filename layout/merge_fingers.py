@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Parallel MOS fingers in Magic's flat extracted netlist, merged into one device each.
+"""Parallel MOS fingers in Magic's flat extracted netlist, merged into one device each; given
+the schematic, into as many devices as it has instances there (the kit draws dl and dw once an
+instance), and dummies with all four terminals on one net dropped.
 
-    python3 layout/merge_fingers.py IN.spice OUT.spice
+    python3 layout/merge_fingers.py IN.spice OUT.spice [SCHEMATIC.sp]
 """
 import re
 import sys
@@ -91,7 +93,43 @@ def logical_lines(lines):
     return out
 
 
-def merge(lines):
+def schematic_units(lines):
+    """{(model, g, b, {d, s}, l): [ng of each instance]} of every subcircuit in a schematic."""
+    units = {}
+    for lineno, text, raws in logical_lines(lines):
+        dev = parse_mos(text.split(";")[0], lineno)
+        if dev is None:
+            continue
+        name, d, g, s, b, model, params = dev
+        p = {k: value(v, name) for k, v in params}
+        key = (model.lower(), g.lower(), b.lower(), frozenset((d.lower(), s.lower())), p["l"])
+        units.setdefault(key, []).append(int(p.get("ng", 1)))
+    return units
+
+
+def split(fingers, units):
+    """The fingers of one parallel group cut into the schematic's instances, or whole without it."""
+    name, d, g, s, b, model, params = fingers[0]
+    if units is None:
+        return [fingers]
+    l = next(value(v, name) for k, v in params if k == "l")
+    key = (model.lower(), g.lower(), b.lower(), frozenset((d.lower(), s.lower())), l)
+    if key not in units:
+        if len({d.lower(), g.lower(), s.lower(), b.lower()}) == 1:
+            return []                      # a dummy, as LVS drops it
+        raise NetlistError(f"{name} ({model} d={d} g={g} s={s} b={b} l={l}): no such device "
+                           f"in the schematic")
+    ngs = units[key]
+    if any(k == "ng" for f in fingers for k, _ in f[6]) or sum(ngs) != len(fingers):
+        raise NetlistError(f"{name}: {len(fingers)} fingers against {ngs} in the schematic")
+    out, i = [], 0
+    for ng in ngs:
+        out.append(fingers[i:i + ng])
+        i += ng
+    return out
+
+
+def merge(lines, units=None):
     """The merged netlist's lines, and the number of MOS before and after."""
     entries = []          # ("pass", raw lines) or ("mos", its fingers, raw lines of the first)
     groups = {}
@@ -115,20 +153,25 @@ def merge(lines):
         else:
             groups[key] = [dev]
             entries.append(("mos", groups[key], raws))
-    out = []
+    out, n_out = [], 0
     for kind, *rest in entries:
         if kind == "pass":
             out.extend(rest[0])
-        elif len(rest[0]) == 1:
-            out.extend(rest[1])          # a lone device passes unchanged
-        else:
-            out.append(merged_line(rest[0]) + "\n")
-    return out, n_in, sum(1 for e in entries if e[0] == "mos")
+            continue
+        parts = split(rest[0], units)
+        for i, part in enumerate(parts):
+            n_out += 1
+            if len(part) == 1 and len(parts) == 1:
+                out.extend(rest[1])      # a lone device passes unchanged
+            else:
+                out.append(merged_line(part, f"_{i}" if len(parts) > 1 else "") + "\n")
+    return out, n_in, n_out
 
 
-def merged_line(fingers):
+def merged_line(fingers, suffix=""):
     """One device for the fingers: w, ng, areas and perimeters summed, the first's d and s."""
     name, d, g, s, b, model, params = fingers[0]
+    name += suffix
     total = {"w": Decimal(0), "ad": Decimal(0), "as": Decimal(0), "pd": Decimal(0),
              "ps": Decimal(0), "ng": Decimal(0)}
     for fname, fd, fg, fs, fb, fmodel, fparams in fingers:
@@ -154,14 +197,18 @@ def merged_line(fingers):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     src, dst = argv[1], argv[2]
     try:
+        units = None
+        if len(argv) == 4:
+            with open(argv[3]) as f:
+                units = schematic_units(f.readlines())
         with open(src) as f:
             lines = f.readlines()
-        out, n_in, n_out = merge(lines)
+        out, n_in, n_out = merge(lines, units)
     except (OSError, NetlistError) as e:
         print(f"merge_fingers: {src}: {e}", file=sys.stderr)
         return 1

@@ -42,13 +42,33 @@ GARBLED = [
 ]
 
 
-def run(text, tmp):
+# with the schematic: t2's fingers in two instances of 2, in the order Magic wrote them, and a dummy
+# (all four terminals on b) dropped; a schematic of 3 fingers in all must be refused
+SCHEM = """\
+.subckt t2 d g s b g2
+XMa d g s b sg13_hv_pmos w=40u l=0.8u ng=2 ; unit
+XMb d g s b sg13_hv_pmos w=40u l=0.8u ng=2 ; unit
+XMc d g2 s b sg13_hv_pmos w=20u l=0.8u
+.ends t2
+"""
+DUMMY = "X9 b b b b sg13_hv_pmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=0.8u pre_layout=0\n"
+# X0 + X1: ad 3.8 + 6.8, as 3.8 + 3.8; X2 + X3, written as X2 (s g d): ad 3.8 + 3.8 on s, as 6.8 + 3.8
+SPLIT = ["X0_0 d g s b sg13_hv_pmos ad=10.6p pd=61.06u as=7.6p ps=40.76u w=40u l=0.8u ng=2 pre_layout=0",
+         "X2_1 s g d b sg13_hv_pmos ad=7.6p pd=40.76u as=10.6p ps=61.06u w=40u l=0.8u ng=2 pre_layout=0"]
+
+
+def run(text, tmp, schem=None):
     src, dst = os.path.join(tmp, "in.spice"), os.path.join(tmp, "out.spice")
     with open(src, "w") as f:
         f.write(text)
     if os.path.exists(dst):
         os.remove(dst)
-    r = subprocess.run([sys.executable, SCRIPT, src, dst], capture_output=True, text=True)
+    args = [sys.executable, SCRIPT, src, dst]
+    if schem is not None:
+        args.append(os.path.join(tmp, "schem.sp"))
+        with open(args[-1], "w") as f:
+            f.write(schem)
+    r = subprocess.run(args, capture_output=True, text=True)
     out = open(dst).read().splitlines() if os.path.exists(dst) else None
     return r.returncode, out, r.stderr
 
@@ -65,6 +85,15 @@ def main():
             ("the four fingers merged", MERGED in (out or [])),
             ("two MOS left", len(mos) == 2),
         ] + [(f"passed: {p}", p in (out or [])) for p in PASSED]
+        text = T2.replace("Cw0", DUMMY + "Cw0")
+        rc, out, err = run(text, tmp, SCHEM)
+        mos = [l for l in (out or []) if "sg13_hv" in l]
+        checks += [("with the schematic: exit 0", rc == 0),
+                   ("with the schematic: two instances of 2", all(l in (out or []) for l in SPLIT)),
+                   ("with the schematic: the dummy dropped, 3 MOS", len(mos) == 3)]
+        rc, out, err = run(T2, tmp, SCHEM.replace("XMb d g s b sg13_hv_pmos w=40u l=0.8u ng=2",
+                                                  "XMb d g s b sg13_hv_pmos w=20u l=0.8u"))
+        checks.append(("with the schematic: 4 fingers against 2 + 1 refused", rc != 0 and out is None))
         for i, bad in enumerate(GARBLED):
             text = T2.replace(T2.splitlines()[4], bad)
             rc, out, err = run(text, tmp)

@@ -435,3 +435,39 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   board ground (pad, ESD clamp and package pin), with which the seven stopped decks ran through at
   reltol 2e-4 and at 1e-4 with chgtol 3e-12 C (design runs of 2026-12-21); and the core deck
   back at the harness's reltol 1e-4 and chgtol 1e-12 C, at which no chip transient has stopped.
+
+## The preamplifier drawn
+- **Symptom:** LVS found vdd and vss shorted, on the substrate's net. **Cause:** the substrate
+  ring's second tie to the vss spine ran on Metal3 at the height of the last routing channel,
+  whose vdd trunk runs out to its own spine at the same height. **Fix:** that tie moved into a
+  device row's band, where no trunk runs.
+- **Symptom:** KLayout's LU.a and LU.b: P+ and N+ active more than 20 um from a well or substrate
+  tie. **Cause:** one ring round each of the PMOS and NMOS halves; the rows inside are 170 um
+  tall. **Fix:** a tie 1 um wide across every routing channel under its trunks; over the tail's
+  36 um fingers, the channel's tie at its top and the ring 1.4 um from the diffusion.
+- **Symptom:** Metal1 under its least area (M1.d) at short gates, and two Metal2 notches of
+  0.15 um. **Cause:** the generator's gate pad on the far side of a 0.4-0.45 um gate stood alone;
+  two risers of one net ended on one trunk 0.15 um apart, which the riser check let pass because
+  it skipped risers of the same net. **Fix:** the far side's pads joined by a Metal1 bar; the
+  check refuses any riser of the same net closer than a riser's pitch unless both are on one line.
+- **Symptom:** LVS saw no resistors. **Cause:** Magic writes rppd without EXTBlock. **Fix:**
+  layout/extblock.py puts each rppd cell's pSD back on EXTBlock (111/0) after Magic's GDS.
+- **Symptom:** Magic's extraction held 319 MOS for the schematic's 33, one a finger, and every chip
+  transient would pay for them. **Fix:** layout/merge_fingers.py merges parallel fingers into the
+  schematic's instances (w, ng and junction areas summed) and drops the dummies as LVS does; 49
+  MOS, and signoff checks that netlist against the schematic.
+- **Symptom:** `signoff extract signoff/preamp.toml` returned the merged netlist, not Magic's, and
+  on a clean clone there is none yet. **Cause:** with `extracted` set, signoff extract takes the
+  project's netlist. **Fix:** Magic's extraction through layout/extract.toml, which names none.
+- **Symptom:** the preamp alone read 3.33 mV of input offset, 3 sigma, against 3.1 mV, with each
+  side of the pair one instance of 60 fingers (first run of signoff/preamp.toml). **Cause:** the
+  kit draws dl and dw once an instance, 3 nm each, unscaled by the instance's area or fingers
+  (sg13g2_moshv_mod_mismatch.lib), so one 60-finger instance carries a single 3 nm error in its
+  0.8 um length, about 1 mV of the offset's sigma. **Fix:** the pair, cascodes, bleeders and cross
+  pair are in the schematic, and so in the merged extraction, an instance a drawn unit (4, 2, 4
+  and 2 a side): 1.86 mV, 3 sigma. Per finger it would read lower still.
+- **Not understood:** with the pair as 4 instances a side, the preamp's noise at slow_hot in
+  .noise fell from 3.18 to 2.99 nV/rtHz (the pair's share from 2.68 to 2.44), and to 2.91 with the
+  other units split too (design runs, noise_op, slow_hot), though one side of the pair alone in a
+  small deck (slow_hot; 0.18 mA from 350 Ohm, and 1.96 mA) reads the same as one instance or four
+  within 0.1% and 1.5%. The figures on the drawn preamp are those of the units.
