@@ -1,5 +1,5 @@
-* lvlshift: vddl logic to vdd logic, non-inverting; out = 0, outb = 1 while vddl is absent
-.subckt lvlshift vddl vdd vss in out outb
+* lvlshift: vddl logic to vdd logic, non-inverting; out = 0, outb = 1 while vddl is absent or force is high
+.subckt lvlshift vddl vdd vss force in out outb
 
 * vddl inverters; the first is the sequencer's whole load
 XMi1n inb in  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum load on the sequencer
@@ -27,6 +27,11 @@ XCa a vdd cap_cmim w=1.8u l=1.8u                  $ 5 fF; 2.2 fF still sets the 
 XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vdd ramps
 XMsb m  vddl b   vdd sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
 XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
+
+* force (vdd logic, from the vddl-low detector): b low, then XMpa takes a high. About 5x XMpb; it
+* cannot beat XMna, so a shifter whose input is still high keeps out high until the sequencer,
+* cleared by the same detector, takes the input low
+XMf  b  force vss vss sg13_hv_nmos w=1u l=0.45u
 
 * output inverters: a phase inverter or the enables of four blocks, and their route. The NMOS
 * is near the PMOS in width, so the threshold sits low and out falls early on a's slow rise

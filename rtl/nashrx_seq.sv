@@ -4,7 +4,8 @@
 // phase is the link's at every wake (design review D1).
 //
 // pd high (asynchronous): en = 0, hold = short = 1 (hold_n = short_n = 0), ph = 0, rdy = 0,
-// counter cleared.
+// counter cleared. por (the vddl-low detector's, asynchronous) clears exactly what pd clears: it
+// is high while vddl ramps up, so the flip-flops start cleared and the 16-cycle hold runs again.
 // stopped high (the demodulator's clock watch, asynchronous): the same, but en stays 1, so
 // that the gated clock ck keeps running into the watch and the channel re-wakes by itself.
 // Release: pd low is synchronised by two flip-flops on clk and raises en; the release of
@@ -15,12 +16,14 @@
 // power-down nothing switches on the 3.3 V side (second review, case 3).
 // code is registered on the falling edge of clk and so applied at a half-period boundary.
 // su[3:1] order the analog start-up after en (the PGA's tails, the plate bias's preset, the
-// PGA's input and link ties): each rises a fixed count of clk after en and falls only with pd.
+// PGA's input and link ties): each rises a fixed count of clk after en and falls only with pd
+// or por.
 `timescale 1ns / 1ps
 
 module nashrx_seq (
     input  logic       clk,
     input  logic       pd,
+    input  logic       por,
     input  logic       stopped,
     input  logic [2:0] code,
     output logic       ph,
@@ -34,10 +37,14 @@ module nashrx_seq (
 );
   localparam int unsigned HOLD_CYCLES = 16;
 
-  // power-down release: two flip-flops on clk, cleared by pd
+  // power-down or power-on clear
+  logic clr;
+  assign clr = pd | por;
+
+  // power-down release: two flip-flops on clk, cleared by pd or por
   logic pd_s1, pd_s2;
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(posedge clk or posedge clr) begin
+    if (clr) begin
       pd_s1 <= 1'b0;
       pd_s2 <= 1'b0;
     end else begin
@@ -50,8 +57,8 @@ module nashrx_seq (
   // analog start-up phases: not cleared by stopped, since the channel stays biased through a
   // clock stop
   logic [2:0] scount;
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(posedge clk or posedge clr) begin
+    if (clr) begin
       scount <= '0;
       su     <= '0;
     end else if (en) begin
@@ -64,7 +71,7 @@ module nashrx_seq (
 
   // run: en and no stopped clock, the release of stopped synchronised likewise
   logic halt;
-  assign halt = pd | stopped;
+  assign halt = clr | stopped;
   logic run_s1, run_s2;
   always_ff @(posedge clk or posedge halt) begin
     if (halt) begin
@@ -109,8 +116,8 @@ module nashrx_seq (
   assign ck = clk & en;
 
   // gain code, applied at the falling edge
-  always_ff @(negedge clk or posedge pd) begin
-    if (pd) g <= 3'd0;
+  always_ff @(negedge clk or posedge clr) begin
+    if (clr) g <= 3'd0;
     else g <= code;
   end
 endmodule
