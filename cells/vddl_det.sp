@@ -17,6 +17,9 @@ XMi1p vlob x    vdd vdd sg13_hv_pmos w=0.3u l=4u
 * vlo: eleven shifters' force gates, the por shifter and their route
 XMi2n vlo  vlob vss vss sg13_hv_nmos w=1u   l=0.45u
 XMi2p vlo  vlob vdd vdd sg13_hv_pmos w=2u   l=0.4u
+* vlo's swing kicked into x: x crosses XMi1n's threshold at 40 nA, and without the kick vlo rose
+* over 100 ns
+XCfb vlo x cap_cmim w=1.2u l=1.2u                  $ 2 fF: kicks x by about 0.8 V
 
 * wire loads
 Cw_x    x    vss 1f      $ wire load, 10 um

@@ -471,3 +471,31 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   other units split too (design runs, noise_op, slow_hot), though one side of the pair alone in a
   small deck (slow_hot; 0.18 mA from 350 Ohm, and 1.96 mA) reads the same as one instance or four
   within 0.1% and 1.5%. The figures on the drawn preamp are those of the units.
+
+## vddl-low detector (design review R11)
+- **Symptom:** a detector whose 600 um PMOS load drove the sense node x directly showed 45-88 mV
+  of hysteresis at 2.6 mV/us but 21-28 mV at a tenth of that rate, and took about 3.7 us to
+  raise vlo after a 1 us loss of vddl. **Cause:** the long load sits in triode with about 2.6 V
+  of gate drive, so half of its 270 fF of channel hung on x, charged by 40 nA. **Fix:** XMc, a
+  short PMOS whose gate is vddl, between the load and x: x sees its drain alone, and when vddl
+  falls XMc empties the load's channel charge into x (0.3-1.1 us to vlo high over the corners,
+  block deck).
+- **Symptom:** with the load's gate on vddl, the rising threshold moved 80 mV between vdd 3.0
+  and 3.6 V at ss -40 C. **Cause:** the load's drive was vdd less vddl, which a third more vdd
+  changes by half. **Fix:** gate on vss; about 55 mV over 3.0-3.6 V.
+- **Symptom:** after a loss of vddl at ff 105 C, the detector drew 7 uA from vdd for about a
+  microsecond. **Cause:** x creeps the last volt to vdd through the load's channel, and the first
+  inverter (0.3u/0.45u PMOS) conducted all the while. **Fix:** a 0.3u/4u PMOS there: 10-30 nA
+  over the next 5 us, leakage after.
+- **Symptom:** both chip dropout transients (slow_cold, fast_hot) stopped at the loss ("timestep
+  too small", cause unrecorded, 45.3 and 46.2 us); decks of 13 us with the loss at 10 us stopped
+  the same way, and the core deck with the sequencer's outputs from sources named the vdd bond
+  wire's node. With vlo from an ideal source the deck stopped for a 50 ns edge and ran through
+  for 1 ns and for 500 ns edges; with the force on the ph and ck shifters alone, or on g2 alone,
+  it ran through; with pd raised while running at full scale (no loss) it ran through.
+  **Cause:** not found node by node. vlo rose over about 100 ns, as x crossed the first
+  inverter's threshold on the Miller plateau of its gate at 40 nA, so eleven shifters sat in
+  contention and half-way states while vddl was near 0.8 V and por (the same threshold through
+  xld_por) lagged the force. **Fix:** 2 fF from vlo back to x: its swing kicks x 0.8 V through
+  the threshold, and vlo now switches in 1-3 ns (block deck, five corners); the thresholds did
+  not move.
