@@ -5,7 +5,7 @@
 * load carries (vdd - y) over its resistance, about 40 nA; XM1 sinks it while vddl is above the
 * threshold. vddl reaches gates only.
 XM2b m    vss  vdd  vdd sg13_hv_pmos w=0.3u l=180u   $ load, vdd end: bypassed while vlo is high
-XM2a y    vss  m    vdd sg13_hv_pmos w=0.3u l=420u   $ load: 600 um in all sets 25-68 nA; serpentine
+XM2a y    vss  m    vdd sg13_hv_pmos w=0.3u l=420u   $ load, 600 um with XM2b: 25-68 nA; a serpentine
 XM2s m    vlob vdd  vdd sg13_hv_pmos w=0.3u l=0.45u  $ hysteresis: load 1.43x stronger, 40-53 mV
 XMc  x    vddl y    vdd sg13_hv_pmos w=0.5u l=0.45u  $ keeps the load's 270 fF of channel off x
 XM1  x    vddl vss  vss sg13_hv_nmos w=0.3u l=11u    $ sets the threshold: 0.97 V at ss -40 C 3.6 V

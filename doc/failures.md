@@ -496,6 +496,17 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   **Cause:** not found node by node. vlo rose over about 100 ns, as x crossed the first
   inverter's threshold on the Miller plateau of its gate at 40 nA, so eleven shifters sat in
   contention and half-way states while vddl was near 0.8 V and por (the same threshold through
-  xld_por) lagged the force. **Fix:** 2 fF from vlo back to x: its swing kicks x 0.8 V through
-  the threshold, and vlo now switches in 1-3 ns (block deck, five corners); the thresholds did
-  not move.
+  xld_por) lagged the force. **Fix, in part:** 2 fF from vlo back to x: its swing kicks x 0.8 V
+  through the threshold, and vlo now switches in 1-3 ns (block deck, five corners); the
+  thresholds did not move. The slow_cold dropout then ran through (run of commit a2f4dd8). The
+  fast_hot one still stops 1.164 us after the loss starts (46.164 us; 11.165 us in the 13 us
+  deck, with or without the kick), as vlo starts to rise with vddl already at 0; the same deck
+  with vlo held low (no force, no por) ran through. A hold-down NMOS on each shifter's ind
+  (floating with vddl gone, so that a's rise could lift it through XMna's gate-drain
+  capacitance) did not move the stop and was dropped. **Open.**
+- **Symptom:** at slow_cold the dropout's vdd current over the last 4 us of the 10 us off was
+  3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause, likely:** not the detector (under
+  0.1 uA with vddl off in its block deck) but the channel's own settling into power-down: the
+  AAF's capacitors charge towards the PGA's idle outputs through 1.1 MOhm for about 30 us after
+  a power-down (the power_seq deck measures only after 30 us for that reason). Not yet shown
+  from the waveform. **Open.**
