@@ -505,8 +505,10 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   (floating with vddl gone, so that a's rise could lift it through XMna's gate-drain
   capacitance) did not move the stop and was dropped. **Open.**
 - **Symptom:** at slow_cold the dropout's vdd current over the last 4 us of the 10 us off was
-  3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause, likely:** not the detector (under
-  0.1 uA with vddl off in its block deck) but the channel's own settling into power-down: the
-  AAF's capacitors charge towards the PGA's idle outputs through 1.1 MOhm for about 30 us after
-  a power-down (the power_seq deck measures only after 30 us for that reason). Not yet shown
-  from the waveform. **Open.**
+  3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause:** not the detector (under 0.1 uA
+  with vddl off in its block deck) but the channel's own settling into power-down: with pd
+  raised while running at full scale and vddl steady, the same chip deck drew 5.91 uA 3-7 us and
+  3.36 uA 7-11 us after pd (design run, slow_cold). The AAF's capacitors charge towards the
+  PGA's idle outputs through 1.1 MOhm for about 30 us after a power-down, which is why the
+  power_seq deck measures only after that. **Open:** a 10 us dropout cannot show the power-down
+  current; the row wants a later window or a faster settling into power-down.
