@@ -68,6 +68,7 @@ layout: gds
 
 core: layout
 	signoff run signoff/preamp.toml
+	$(PYTHON) layout/plot.py build/layout/preamp.gds doc/preamp_layout.png
 
 # the project's own scripts against hand-worked answers
 test-scripts:

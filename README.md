@@ -27,7 +27,13 @@ the sequencer's outputs, the supply decoupling and the wire loads between the bl
 level `cells/nashrx.sp` adds the sequencer, which also orders the analog start-up (su[3:1]). The
 sequencer is `rtl/nashrx_seq.sv`, simulated inside the chip decks by ngspice's d_cosim with
 Icarus. The mismatch run of offset simulates the core alone, with the sequencer's outputs from
-sources at its timing, so that both plate-offset signs run in one ngspice process. The plate,
+sources at its timing, so that both plate-offset signs run in one ngspice process. The
+preamplifier is drawn: `layout/preamp.tcl` (Magic Tcl on the kit's sg13_hv generators: the input
+pair in common centroid, ABBA over BAAB, the cascodes, bleeders and cross-coupled pair ABBA, with
+dummies, the rppd loads in U-bends between dummies, ties within 20 um of every device, each
+pair of nets on adjacent trunks and mirrored spines: 206 and 204 fF of wiring on outp and outn), whose extraction, its fingers merged into the schematic's
+instances by `layout/merge_fingers.py`, is what every bench simulates (`doc/preamp_layout.png`,
+drawn by `layout/plot.py`). The plate,
 bond wires and the harnesses of the chip and the core are `benches/plate.sp`,
 `benches/bondwires.sp` and `benches/harness.sp`; `design/design.toml` holds the schematic design
 decks that no sign-off row reads (`make design`). `doc/design_review.rst` is
@@ -80,19 +86,24 @@ bench. Every figure is from the schematic.
 ## Set up and test
 
 On a fresh machine of this kind (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45,
-Icarus Verilog and `signoff` installed), from the project's folder:
+Icarus Verilog, Magic, KLayout's Python module and `signoff` installed), from the project's
+folder:
 
     bash .ci/run          # set up: installs what the tests use, then runs make test
     make test             # test again: the sign-off run
 
-`make test` runs `signoff run signoff/crossed.toml` (block benches at the crossings of process
-against supply, temperature and passives) and then `signoff run signoff/nashrx.toml` (every
-row at the five corners). The project needs `signoff`, the machine's sign-off command: its last
+`make test` draws the preamplifier and extracts it (`make layout`), tests the project's own
+netlist script, then runs `signoff run signoff/preamp.toml` (the drawn preamp: DRC, LVS,
+extraction, its offset and noise rows and the layout fault), `signoff run signoff/crossed.toml`
+(block benches at the crossings of process against supply, temperature and passives) and
+`signoff run signoff/nashrx.toml` (every row at the five corners). The project needs `signoff`, the machine's sign-off command: its last
 line decides, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`).
 
 The designer's targets:
 
+    make layout           # draw the preamp (layout/preamp.tcl, Magic) and extract it, fingers merged
+    make core             # ... and sign it off alone: DRC, LVS, extraction, extracted offset and noise
     make typ CODE=7       # the whole channel at typical: full-scale output at CODE
     make corners CODE=7   # full scale at the five corners, then the 30-sample mismatch run of offset
     make wake             # power-down release to a settled output, at every corner
