@@ -18,37 +18,42 @@ XMpdn nb enb vss vss sg13_hv_nmos w=1u l=0.45u            ; pd: nb to vss
 XR1p  inp n1p vss rppd w=0.5u l=1096u                     ; 557 kOhm: 40.4 kHz with 10 and 5 pF
 XR2p  n1p n2p vss rppd w=0.5u l=1096u                     ; 557 kOhm
 XC1p  n1p outp cap_cmim w=81.6u l=81.6u                   ; 10 pF: C1 = 2 C2 for Q = 0.707
-XC2p  n2p vss cap_cmim w=54.2u l=54.2u                    ; 4.4 pF: the pair's 0.6 pF of gate makes the 5 pF
+XC2p  n2p vss cap_cmim w=44.6u l=44.6u                    ; 3.0 pF: the pair's 2.0 pF of gate makes the 5 pF
 
 * filter, leg n
 XR1n  inn n1n vss rppd w=0.5u l=1096u                     ; as leg p
 XR2n  n1n n2n vss rppd w=0.5u l=1096u
 XC1n  n1n outn cap_cmim w=81.6u l=81.6u
-XC2n  n2n vss cap_cmim w=54.2u l=54.2u
+XC2n  n2n vss cap_cmim w=44.6u l=44.6u
 
 * buffer, leg p: NMOS pair (window 1.3-2.5 V at vdd 3.0 V), PMOS common-source output
-XM1p  d1p n2p tp vss sg13_hv_nmos w=50u l=10u             ; 500 um2: 0.31 mV sigma; weak-moderate inversion at 5 uA
-XM2p  d2p outp tp vss sg13_hv_nmos w=50u l=10u            ; matched to XM1p
-XM3p  d2p d2p vdd vdd sg13_hv_pmos w=30u l=15u            ; mirror in strong inversion: gm a quarter of the pair's, little offset
-XM4p  d1p d2p vdd vdd sg13_hv_pmos w=30u l=15u            ; matched to XM3p
+* Offset, 3 sigma at the output, both legs (kit: delvto 7 and 4.5 mV um, factuo 0.5 and 0.4 % um,
+* w and l 3 nm an instance; Id/gm1 91 mV): pair Vt 0.89 mV, pair beta and w/l 0.10, mirror Vt x
+* gm3/gm1 0.27, mirror beta and w/l 0.09, output stage and bias 0.02: buffers 0.94 (1.0 over 200
+* samples, cell alone); with the demodulated mean's 0.24-0.69, at most 1.2 mV about the mean
+* against 2.
+XM1p  d1p n2p tp vss sg13_hv_nmos w=105u l=21u ng=4       ; 2205 um2 for the stretch offset; W/L 5: moderate inversion, gm 55 uS
+XM2p  d2p outp tp vss sg13_hv_nmos w=105u l=21u ng=4      ; matched to XM1p
+XM3p  d2p d2p vdd vdd sg13_hv_pmos w=56u l=28u            ; 1568 um2, strong inversion: gm 0.40 of the pair's; W/L 2 for the window
+XM4p  d1p d2p vdd vdd sg13_hv_pmos w=56u l=28u            ; matched to XM3p
 XM5p  tp nb vss vss sg13_hv_nmos w=4u l=2u                ; tail 10 uA, 1:1 with XMn0
-XM6p  op d1p vdd vdd sg13_hv_pmos w=40u l=0.8u            ; W/L 25x the mirror's: about 130 uA, gm 0.8 mS
+XM6p  op d1p vdd vdd sg13_hv_pmos w=40u l=0.8u            ; W/L 25x the mirror's: about 140 uA, gm 0.64 mS
 XM7p  op nb vss vss sg13_hv_nmos w=4u l=2u m=12           ; sink 120 uA: drives 10 pF and 100 kOhm
 XCcp  d1p zp cap_cmim w=51.6u l=51.6u                     ; Miller 4 pF
-XRzp  zp op vss rppd w=2u l=23.1u                         ; 3 kOhm nulling, above 1/gm of XM6p: LHP zero near 20 MHz
+XRzp  zp op vss rppd w=2u l=61.6u                         ; 8 kOhm nulling, 5x 1/gm of XM6p: LHP zero near 6 MHz
 XRop  op outp vss rppd w=4u l=0.8u                        ; 50 Ohm: the loop bench's break point, ahead of C1, feedback and load
 XMpdp d1p en vdd vdd sg13_hv_pmos w=1u l=0.4u             ; pd: output PMOS gate to vdd
 
 * buffer, leg n
-XM1n  d1n n2n tn vss sg13_hv_nmos w=50u l=10u             ; as leg p
-XM2n  d2n outn tn vss sg13_hv_nmos w=50u l=10u
-XM3n  d2n d2n vdd vdd sg13_hv_pmos w=30u l=15u
-XM4n  d1n d2n vdd vdd sg13_hv_pmos w=30u l=15u
+XM1n  d1n n2n tn vss sg13_hv_nmos w=105u l=21u ng=4       ; as leg p
+XM2n  d2n outn tn vss sg13_hv_nmos w=105u l=21u ng=4
+XM3n  d2n d2n vdd vdd sg13_hv_pmos w=56u l=28u
+XM4n  d1n d2n vdd vdd sg13_hv_pmos w=56u l=28u
 XM5n  tn nb vss vss sg13_hv_nmos w=4u l=2u
 XM6n  on d1n vdd vdd sg13_hv_pmos w=40u l=0.8u
 XM7n  on nb vss vss sg13_hv_nmos w=4u l=2u m=12
 XCcn  d1n zn cap_cmim w=51.6u l=51.6u
-XRzn  zn on vss rppd w=2u l=23.1u
+XRzn  zn on vss rppd w=2u l=61.6u
 XRon  on outn vss rppd w=4u l=0.8u
 XMpdq d1n en vdd vdd sg13_hv_pmos w=1u l=0.4u
 

@@ -471,3 +471,34 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   other units split too (design runs, noise_op, slow_hot), though one side of the pair alone in a
   small deck (slow_hot; 0.18 mA from 350 Ohm, and 1.96 mA) reads the same as one instance or four
   within 0.1% and 1.5%. The figures on the drawn preamp are those of the units.
+
+## AAF buffers sized for the stretch offset
+- **Symptom:** residual offset 2.22-2.35 mV 3 sigma at the five corners against the 2 mV stretch
+  rows; the buffers' term (out less n2) had a sigma of 0.67-0.69 mV differential, where the pair's
+  comment claimed 0.31 mV a pair. **Cause:** 0.31 mV is one device's delvto sigma at 500 um2 (7 mV
+  um); a pair has 0.44 mV a leg and both legs 0.63 mV at the output, and the mirror added 0.13 mV a
+  leg, its gm 0.40 of the pair's, not a quarter (cell alone, 200 samples at typ, each group's
+  mismatch alone: pair 0.66, mirror 0.18 mV differential). **Fix:** pair 105u/21u (2205 um2, W/L 5
+  as before), mirror 56u/28u (1568 um2, W/L 2 as before, so the window's top stays): buffers 0.335
+  mV differential sigma (same bench); offset rows -1.22..1.19 mV at typ and -1.24..1.21 mV at
+  fast_hot, 3 sigma about the mean (signoff sim offset, 30 samples, design runs of 2026-12-21).
+- **Symptom:** with C2 cut from 4.4 to 2.4 pF for 4.4 times the gate area, f3 rose to 45.9 kHz and
+  the step overshot 6.8% (4.8% before). **Cause:** the pair's Cgs (5 pF) is bootstrapped by the
+  tail; the gate adds about 2.0 pF to C2, not 2.6. **Fix:** C2 3.0 pF: 40.7 kHz at typ, 4.8%
+  overshoot, 1% settling 31.7 us at slow_hot (32.2 before; cell alone, 1 V step); wake at slow_hot
+  42.55 us (42.57 before; signoff sim wake, design runs of 2026-12-21).
+- **Symptom:** loops stopped at typ: loop_servo's operating point fell back to a transient op (gmin
+  stepping: singular matrix at xaaf.zn) with the pair as one 105u/21u finger. **Cause:** numerical,
+  at that geometry only: 104u, 110u/20u, 100u/22u and 2 or 4 fingers converge at typ, 4 fingers at
+  every corner. **Fix:** the pair in 4 fingers, as it would be drawn.
+- **Symptom:** phase margin 50.5-53.7 deg (55.9-60.6 before), unity gain at 0.70-1.02 MHz (1.37-1.79
+  before), gain margin 17-20 dB at typ, slow_cold and fast_cold (30-36 before); a smaller mirror
+  made it worse (30u/15u: 43.9-50.2 deg, 40u/20u: 45.2-49.9). **Cause:** the pair's Cgs ties n2 to
+  the tail, which takes about 40% of the loop gain at MHz, and the large mirror's pole-zero pair
+  sits near the new unity gain. **Fix:** nulling resistor 3 to 8 kOhm (6 and 10 kOhm: 53.9 and 58.5
+  deg at worst): 56.2-59.9 deg at the five corners, 56.1-60.1 at the six crossings, gain margin
+  13.8-18.4 dB.
+- **Left:** the AAF alone at typ, 1 V peak differential (design runs of 2026-12-21): THD 0.036% at
+  10 kHz and 0.033% at 20 kHz (0.009% and 0.010% before), the gate's capacitance now 40% of C2 and
+  bias-dependent (legs' f3 41.2 and 40.2 kHz at +-0.25 V, 40.7 and 40.5 before): 69 dB against the
+  60 dB stretch SFDR.
