@@ -502,3 +502,46 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   10 kHz and 0.033% at 20 kHz (0.009% and 0.010% before), the gate's capacitance now 40% of C2 and
   bias-dependent (legs' f3 41.2 and 40.2 kHz at +-0.25 V, 40.7 and 40.5 before): 69 dB against the
   60 dB stretch SFDR.
+
+## vddl-low detector (design review R11), on branch vddl-det
+The detector and the dropout bench below are on branch vddl-det, not in the tree; the runs named
+are that branch's.
+- **Symptom:** a detector whose 600 um PMOS load drove the sense node x directly showed 45-88 mV
+  of hysteresis at 2.6 mV/us but 21-28 mV at a tenth of that rate, and took about 3.7 us to
+  raise vlo after a 1 us loss of vddl. **Cause:** the long load sits in triode with about 2.6 V
+  of gate drive, so half of its 270 fF of channel hung on x, charged by 40 nA. **Fix:** XMc, a
+  short PMOS whose gate is vddl, between the load and x: x sees its drain alone, and when vddl
+  falls XMc empties the load's channel charge into x (0.3-1.1 us to vlo high over the corners,
+  block deck).
+- **Symptom:** with the load's gate on vddl, the rising threshold moved 80 mV between vdd 3.0
+  and 3.6 V at ss -40 C. **Cause:** the load's drive was vdd less vddl, which a third more vdd
+  changes by half. **Fix:** gate on vss; about 55 mV over 3.0-3.6 V.
+- **Symptom:** after a loss of vddl at ff 105 C, the detector drew 7 uA from vdd for about a
+  microsecond. **Cause:** x creeps the last volt to vdd through the load's channel, and the first
+  inverter (0.3u/0.45u PMOS) conducted all the while. **Fix:** a 0.3u/4u PMOS there: 10-30 nA
+  over the next 5 us, leakage after.
+- **Symptom:** both chip dropout transients (slow_cold, fast_hot) stopped at the loss ("timestep
+  too small", cause unrecorded, 45.3 and 46.2 us); decks of 13 us with the loss at 10 us stopped
+  the same way, and the core deck with the sequencer's outputs from sources named the vdd bond
+  wire's node. With vlo from an ideal source the deck stopped for a 50 ns edge and ran through
+  for 1 ns and for 500 ns edges; with the force on the ph and ck shifters alone, or on g2 alone,
+  it ran through; with pd raised while running at full scale (no loss) it ran through.
+  **Cause:** not found node by node. vlo rose over about 100 ns, as x crossed the first
+  inverter's threshold on the Miller plateau of its gate at 40 nA, so eleven shifters sat in
+  contention and half-way states while vddl was near 0.8 V and por (the same threshold through
+  xld_por) lagged the force. **Fix, in part:** 2 fF from vlo back to x: its swing kicks x 0.8 V
+  through the threshold, and vlo now switches in 1-3 ns (block deck, five corners); the
+  thresholds did not move. The slow_cold dropout then ran through (run of commit a2f4dd8). The
+  fast_hot one still stops 1.164 us after the loss starts (46.164 us; 11.165 us in the 13 us
+  deck, with or without the kick), as vlo starts to rise with vddl already at 0; the same deck
+  with vlo held low (no force, no por) ran through. A hold-down NMOS on each shifter's ind
+  (floating with vddl gone, so that a's rise could lift it through XMna's gate-drain
+  capacitance) did not move the stop and was dropped. **Open.**
+- **Symptom:** at slow_cold the dropout's vdd current over the last 4 us of the 10 us off was
+  3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause:** not the detector (under 0.1 uA
+  with vddl off in its block deck) but the channel's own settling into power-down: with pd
+  raised while running at full scale and vddl steady, the same chip deck drew 5.91 uA 3-7 us and
+  3.36 uA 7-11 us after pd (design run, slow_cold). The AAF's capacitors charge towards the
+  PGA's idle outputs through 1.1 MOhm for about 30 us after a power-down, which is why the
+  power_seq deck measures only after that. **Open:** a 10 us dropout cannot show the power-down
+  current; the row wants a later window or a faster settling into power-down.
