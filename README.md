@@ -57,31 +57,34 @@ the project's review table (each review finding with its failing case, fix and t
 
 ## Results
 
-Schematic with estimated wire loads; nothing is drawn yet. Each figure names the run that made
-it; what is not met or not built stands in `signoff/pending` with its reason and best figure.
-"The CI run" is `bash .ci/run` on a clean clone of commit 42c0e89 with an empty HOME
-(2026-12-21, 8 cores); "design runs" are `signoff sim` runs of this tree on that date, named by
-bench. Every figure is from the schematic.
+The preamplifier is drawn: every figure below simulates its extraction (fingers merged into the
+schematic's instances), with the other blocks in schematic with estimated wire loads. Each figure
+names the run that made it; what is not met or not built stands in `signoff/pending` with its
+reason and best figure. "The CI run" is `bash .ci/run` on a clean clone of commit 5ce02c5 with an
+empty HOME (2026-12-21, 8 cores); "design runs" are `signoff sim` runs of this tree on that date,
+named by bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| full scale at typ; at every corner | 0.95-1.05 V; 0.8-1.25 V | 1.035 V; 0.928 V (fast_hot) to 1.071 V (slow_cold) | the CI run |
-| release phase (D1), two releases 300 ns apart | +-0.5% | -0.015 to +0.123% | the CI run |
-| offset at code 7, 3 sigma of 30 samples, either plate-offset sign | 5 mV (stretch 2 mV) | 2.22-2.35 mV (mean and 3 sigma) at the five corners, worst at fast_hot; the stretch 2 mV missed | the CI run |
-| gain check of every offset sample (R9), demodulated full scale | 0.8-1.25 V | 0.831-1.127 V (lowest at fast_hot) | the CI run |
-| wake, power-down release to within 1% | 50 us | 30.8-42.6 us (slow_hot) | the CI run |
-| active current at typ; power-down current at fast_hot | 8 mA; 1 uA | 6.16 mA; 0.097 uA | the CI run |
-| preamplifier noise at 2 MHz, slow_hot | 4.7 nV/rtHz | 3.18 nV/rtHz (plate 3.82, total 4.98) | the CI run |
-| preamplifier gain in circuit, vdd 3.0 and 3.6 V; mismatch samples at typ, slow_cold, fast_hot | 39.0-40.5 dB | 39.41-39.78 dB; 39.31-40.07 dB | the CI run |
-| PGA dB-nonlinearity; step; code 0; code 7 at vdd 3.0 and 3.6 V | 1 dB; 3.0-3.4 dB; 19.5-22.5 dB; 41.9-44.2 dB | 0.11-0.14 dB; 3.23-3.32 dB; 19.54-20.57 dB; 41.96-43.78 dB | the CI run |
-| code change while running (R10): code 7 over code 4; settling to 1% | 9.0-10.2 dB; 2 us | 9.56-9.88 dB; 0.5-2.0 us (2.0 us at typ, at the limit) | the CI run |
-| phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 52.4, 56.1, 55.9 deg at worst | the CI run |
+| the drawn preamp alone: DRC, LVS, input offset 3 sigma at typ, noise at slow_hot | clean; 3.1 mV; 4.7 nV/rtHz | clean, matched; 1.86 mV; 2.92 nV/rtHz; the layout fault caught: SIGNOFF PASS | the CI run, signoff/preamp.toml |
+| full scale at typ; at every corner | 0.95-1.05 V; 0.8-1.25 V | 1.030 V; 0.922 V (fast_hot) to 1.065 V | the CI run |
+| release phase (D1), two releases 300 ns apart | +-0.5% | -0.011 to +0.120% | the CI run |
+| offset at code 7, 3 sigma of 30 samples, either plate-offset sign | 5 mV (stretch 2 mV) | 1.19-1.25 mV (mean and 3 sigma) at the five corners, worst at fast_cold; the stretch 2 mV met | the CI run |
+| gain check of every offset sample (R9), demodulated full scale | 0.8-1.25 V | 0.844-1.127 V (lowest at fast_hot) | the CI run |
+| wake, power-down release to within 1% | 50 us | 31.6-42.5 us (slow_hot) | the CI run |
+| active current at typ; power-down current at fast_hot | 8 mA; 1 uA | 6.13 mA; 0.082 uA | the CI run |
+| preamplifier noise at 2 MHz, slow_hot, extracted | 4.7 nV/rtHz | 2.92 nV/rtHz | the CI run |
+| preamplifier gain in circuit, vdd 3.0 and 3.6 V; mismatch samples at typ, slow_cold, fast_hot | 39.0-40.5 dB | 39.37-39.74 dB; 39.30-39.94 dB | the CI run |
+| PGA dB-nonlinearity; step; code 0; code 7 at vdd 3.0 and 3.6 V | 1 dB; 3.0-3.4 dB; 19.5-22.5 dB; 41.9-44.2 dB | 0.110-0.145 dB; 3.23-3.32 dB; 19.54-20.57 dB; 41.96-43.78 dB | the CI run |
+| code change while running (R10): code 7 over code 4; settling to 1% | 9.0-10.2 dB; 2 us | 9.55-9.88 dB; 0.5-2.0 us (2.0 us at slow_cold, at the limit) | the CI run |
+| phase margins: plate-bias CM loop, PGA servo, AAF | 45 deg | 54.2, 56.1, 56.2 deg at worst | the CI run |
 | bias start-up: current, time to 1% | 5-20 uA, 8 us | 7.49 uA, 3.23 us at worst | the CI run |
-| clock stop (D8): hold, back within 1% | 2 us, 50 us | hold 0.60-1.16 us, back 29.9-40.9 us at slow_hot and fast_cold | the CI run |
-| power sequence (D7): current, vddl absent then pd | 1 uA | 0.275 uA at fast_hot; en under 30 uV, hold and short at least 0.150 V above 90% of vdd at fast_hot, fast_cold and slow_cold | the CI run |
+| clock stop (D8): hold, back within 1% | 2 us, 50 us | hold 0.60-1.16 us, back 30.3-40.4 us at fast_cold and slow_hot | the CI run |
+| power sequence (D7): current, vddl absent then pd | 1 uA | 0.265 uA at fast_hot; en under 50 uV, hold and short at least 0.150 V above 90% of vdd at fast_hot, fast_cold and slow_cold | the CI run |
 | the crossings of process against supply, temperature and passives | as the rows | every row met but the PGA's code 7 (41.56 dB) and code 0 (19.41 dB) at ss_bcs_hot: **pending** | the CI run, crossed |
+| vddl lost while running (R11): dropout bench | hold 2 us, 1 uA, rdy after 16 cycles, back in 50 us | not in the tree (branch vddl-det): **pending** | |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
-| sign-off run time on 8 cores | 45 minutes | 69.7 minutes, 491 core-minutes (about 245 minutes on 2 cores): **pending** | the CI run |
+| sign-off run time on 8 cores | 45 minutes | 82.3 minutes, 579 core-minutes (about 290 minutes on 2 cores): **pending** | the CI run |
 
 ## Set up and test
 
