@@ -186,6 +186,15 @@ proc crow {list y al} {
   set xmax [expr {max($xmax, $xc + $wd/2.0)}]
 }
 
+# a matched row d a b b a d, its bottom edge at y; each unit named after its list's name, tag and place
+proc abba {d a b y tag} {
+  set units {}
+  foreach u [list $d $a $b $b $a $d] i {0 1 2 3 4 5} { lappend units [lreplace $u 1 1 [lindex $u 1]$tag$i] }
+  crow $units $y -1
+}
+# a unit's list mirrored: drains and gates to the other side
+proc flip {u} { lreplace $u 5 6 [expr {-[lindex $u 5]}] [expr {-[lindex $u 6]}] }
+
 # ---- resistors: rppd bars 1 um wide hanging from their top pads at y
 proc bar {name l x y} {
   box [format %.3fum [expr {$x-0.5}]] [format %.3fum [expr {$y-$l-0.86}]] [format %.3fum [expr {$x-0.5}]] [format %.3fum [expr {$y-$l-0.86}]]
@@ -291,27 +300,21 @@ set yN3 [expr {$y + 0.5}]
 defer $y0 $yN3
 
 # cross-coupled pair ABBA, 2 units of 5 um each
-set dn1 [list $N dx0 5 1 1 1 1 vss vss vss]
-set xa [list $N mx1a 5 1 1 1 1 outp outn sx1]
-set xb [list $N mx2a 5 1 1 1 1 outn outp sx2]
-crow [list $dn1 $xa $xb [lreplace $xb 1 1 mx2b] [lreplace $xa 1 1 mx1b] [lreplace $dn1 1 1 dx1]] $yN3 -1
+abba [list $N dx 5 1 1 1 1 vss vss vss] [list $N mx1 5 1 1 1 1 outp outn sx1] [list $N mx2 5 1 1 1 1 outn outp sx2] $yN3 a
 set y0 [expr {$yN3 + 6.8}]
 set y [channel {vss outp outn cmb} $y0 p]
 set yN2 $y
 defer $y0 $yN2
 
 # bleeders ABBA / BAAB in two rows, 4 units of 7 fingers each
-set db [list $N db0 10 4 1 -1 -1 vss vss vss]
-set ba [list $N mbl1a 10 4 7 -1 -1 outp cmb vss]
-set bb [list $N mbl2a 10 4 7 -1 -1 outn cmb vss]
-crow [list $db $bb [lreplace $ba 1 1 mbl1b] [lreplace $ba 1 1 mbl1c] [lreplace $bb 1 1 mbl2b] [lreplace $db 1 1 db1]] $yN2 -1
+set db [list $N db 10 4 1 -1 -1 vss vss vss]
+set ba [list $N mbl1 10 4 7 -1 -1 outp cmb vss]
+set bb [list $N mbl2 10 4 7 -1 -1 outn cmb vss]
+abba $db $bb $ba $yN2 a
 set y0 [expr {$yN2 + 11.8}]
 set yN1 [channel {vss} $y0 p]
 defer $y0 $yN1
-set db [list $N db2 10 4 1 1 1 vss vss vss]
-set ba [list $N mbl1d 10 4 7 1 1 outp cmb vss]
-set bb [list $N mbl2d 10 4 7 1 1 outn cmb vss]
-crow [list $db $ba [lreplace $bb 1 1 mbl2c] [lreplace $bb 1 1 mbl2e] [lreplace $ba 1 1 mbl1e] [lreplace $db 1 1 db3]] $yN1 -1
+abba [flip $db] [flip $ba] [flip $bb] $yN1 b
 set y0 [expr {$yN1 + 11.8}]
 set y [channel {cmb vss outp outn vdd} $y0]
 set ynr $y
@@ -319,26 +322,20 @@ set yP5 [expr {$y + 6.0}]
 defer $y0 $yP5
 
 # PMOS: cascodes ABBA, drains down, gates and sources up
-set dc [list $P dc0 22 0.5 2 -1 1 vdd vdd vdd]
-set ca [list $P mc1a 22 0.5 12 -1 1 outn cg dn]
-set cb [list $P mc2a 22 0.5 12 -1 1 outp cg dp]
-crow [list $dc $ca [lreplace $cb 1 1 mc2b] [lreplace $cb 1 1 mc2c] [lreplace $ca 1 1 mc1b] [lreplace $dc 1 1 dc1]] $yP5 -1
+abba [list $P dc 22 0.5 2 -1 1 vdd vdd vdd] [list $P mc1 22 0.5 12 -1 1 outn cg dn] [list $P mc2 22 0.5 12 -1 1 outp cg dp] $yP5 a
 set y0 [expr {$yP5 + 23.8}]
 set yP4 [channel {cg dn dp vdd tail} $y0 n]
 defer $y0 $yP4
 
 # input pair: ABBA over BAAB, 4 units of 15 fingers a side, drains and gates to the channel between
-set dp_ [list $P dp0 20 0.8 2 1 1 vdd vdd vdd]
-set pa_ [list $P m1a 20 0.8 15 1 1 dn inp tail]
-set pb_ [list $P m2a 20 0.8 15 1 1 dp inn tail]
-crow [list $dp_ $pb_ [lreplace $pa_ 1 1 m1b] [lreplace $pa_ 1 1 m1c] [lreplace $pb_ 1 1 m2b] [lreplace $dp_ 1 1 dp1]] $yP4 -1
+set dp_ [list $P dp 20 0.8 2 1 1 vdd vdd vdd]
+set pa_ [list $P m1 20 0.8 15 1 1 dn inp tail]
+set pb_ [list $P m2 20 0.8 15 1 1 dp inn tail]
+abba $dp_ $pb_ $pa_ $yP4 a
 set y0 [expr {$yP4 + 21.8}]
 set yP3 [channel {dn dp inp inn vdd} $y0 n]
 defer $y0 $yP3
-set dp_ [list $P dp2 20 0.8 2 -1 -1 vdd vdd vdd]
-set pa_ [list $P m1d 20 0.8 15 -1 -1 dn inp tail]
-set pb_ [list $P m2c 20 0.8 15 -1 -1 dp inn tail]
-crow [list $dp_ $pa_ [lreplace $pb_ 1 1 m2d] [lreplace $pb_ 1 1 m2e] [lreplace $pa_ 1 1 m1e] [lreplace $dp_ 1 1 dp3]] $yP3 -1
+abba [flip $dp_] [flip $pa_] [flip $pb_] $yP3 b
 set y0 [expr {$yP3 + 21.8}]
 set y [channel {tail vdd} $y0 n]
 set yP2 [expr {$y + 16.4}]
