@@ -2,23 +2,25 @@
 .subckt lvlshift vddl vdd vss force in out outb
 
 * vddl inverters; the first is the sequencer's whole load
-XMi1n inb in  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum load on the sequencer
-XMi1p inb in  vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ 2x for hole mobility
-XMi2n ind inb vss  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives XMna's 10u gate
-XMi2p ind inb vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ as wide as its NMOS: delays out's rise toward its fall
+XMi1n inb in  vss  vss  sg13_lv_nmos w=1.5u l=0.13u   $ drives XMnb's 40u gate
+XMi1p inb in  vddl vddl sg13_lv_pmos w=3u   l=0.13u   $ 2x for hole mobility
+XMi2n ind inb vss  vss  sg13_lv_nmos w=3u   l=0.13u   $ drives XMna's 40u gate
+XMi2p ind inb vddl vddl sg13_lv_pmos w=3u   l=0.13u   $ as wide as its NMOS: delays out's rise toward its fall
 
-* latch pull-downs: 1.08 V of gate drive at ss -40 C gives 33 uA/um, so 10u sinks about 2.5x what
-* the long-L PMOS sources with 3.6 V of gate drive
-XMna a ind vss vss sg13_hv_nmos w=10u l=0.45u
-XMnb b inb vss vss sg13_hv_nmos w=10u l=0.45u
+* latch pull-downs: sized for the lowest vddl that still passes 2 MHz, not for 1.08 V: that floor
+* must sit under the vddl-low detector's falling threshold at every corner and vdd, so that the
+* force, not a stalled latch, takes over as vddl falls (0.70 V against 0.72 V at ss 105 C, 3.0 V)
+XMna a ind vss vss sg13_hv_nmos w=40u l=0.45u
+XMnb b inb vss vss sg13_hv_nmos w=40u l=0.45u
 
 * cross-coupled PMOS: long L to lose to the pull-downs, and no longer, as a's rise sets out's fall
-XMpa a b vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMpb b a vdd vdd sg13_hv_pmos w=1u l=0.8u
+* (1.2 um took the skew past 2 ns at ss 105 C, 3.0 V)
+XMpa a b vdd vdd sg13_hv_pmos w=1u l=1u
+XMpb b a vdd vdd sg13_hv_pmos w=1u l=1u
 
 * At -40 C the PMOS leak only a few nA while vdd ramps, so the latch follows its capacitances:
 * Ca ties a to vdd so that a rises ahead of b with vddl absent
-XCa a vdd cap_cmim w=1.8u l=1.8u                  $ 5 fF; 2.2 fF still sets the default
+XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF against the 40u pull-downs' drain junctions; 20 fF took the skew past 2 ns
 
 * vddl-absent default: XMkb pulls b low once a is high, through XMsb, which conducts only while
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
