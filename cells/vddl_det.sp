@@ -1,4 +1,4 @@
-* vddl_det: vddl-low detector on vdd; vlo high while vddl is below about 0.62-0.97 V (corner and vdd)
+* vddl_det: vddl-low detector on vdd; vlo high while vddl is below about 0.64-0.95 V (corner and vdd)
 .subckt vddl_det vdd vss vddl vlo vlob
 
 * Sense: an inverter whose input is vddl. XMc's source y sits a PMOS Vsg above vddl, so the long
@@ -8,7 +8,7 @@ XM2b m    vss  vdd  vdd sg13_hv_pmos w=0.3u l=180u   $ load, vdd end: bypassed w
 XM2a y    vss  m    vdd sg13_hv_pmos w=0.3u l=420u   $ load, 600 um with XM2b: 25-68 nA; a serpentine
 XM2s m    vlob vdd  vdd sg13_hv_pmos w=0.3u l=0.45u  $ hysteresis: load 1.43x stronger, 40-53 mV
 XMc  x    vddl y    vdd sg13_hv_pmos w=0.5u l=0.45u  $ keeps the load's 270 fF of channel off x
-XM1  x    vddl vss  vss sg13_hv_nmos w=0.3u l=13u    $ sets the threshold: 0.99 V at ss -40 C 3.6 V; above the shifters' floor at ss 105 C
+XM1  x    vddl vss  vss sg13_hv_nmos w=0.3u l=13u    $ sets the threshold: rising 1.0 V at ss -40 C 3.6 V, falling 0.72 V at ss 105 C 3.0 V, above the shifters' floor
 
 * x to vlob: a weak PMOS, since x creeps the last volt to vdd through the load's channel
 * (7 uA of crowbar at ff 105 C with a 0.45 um PMOS)

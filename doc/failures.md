@@ -503,9 +503,7 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   bias-dependent (legs' f3 41.2 and 40.2 kHz at +-0.25 V, 40.7 and 40.5 before): 69 dB against the
   60 dB stretch SFDR.
 
-## vddl-low detector (design review R11), on branch vddl-det
-The detector and the dropout bench below are on branch vddl-det, not in the tree; the runs named
-are that branch's.
+## vddl-low detector (design review R11)
 - **Symptom:** a detector whose 600 um PMOS load drove the sense node x directly showed 45-88 mV
   of hysteresis at 2.6 mV/us but 21-28 mV at a tenth of that rate, and took about 3.7 us to
   raise vlo after a 1 us loss of vddl. **Cause:** the long load sits in triode with about 2.6 V
@@ -536,12 +534,29 @@ are that branch's.
   deck, with or without the kick), as vlo starts to rise with vddl already at 0; the same deck
   with vlo held low (no force, no por) ran through. A hold-down NMOS on each shifter's ind
   (floating with vddl gone, so that a's rise could lift it through XMna's gate-drain
-  capacitance) did not move the stop and was dropped. **Open.**
+  capacitance) did not move the stop and was dropped. **Cause, found later:** the
+  13 us deck stopped at 10.463 us, 0.46 us into the loss with vlo still low: the ph and ck
+  shifters were flipping over 10-20 ns at vddl 0.71-0.72 V, their node a 0.17 V below ground, at
+  their own floor (0.74-0.78 V at ff 105 C). The detector's falling threshold lay under the
+  shifters' floor at every corner and vdd (0.62-0.67 V against 0.74-0.78 V at ff 105 C), so as
+  vddl fell the latches stalled before the force took over. **Fix:** the shifters' pull-downs
+  10u to 40u (their vddl inverters 3x) and the latch PMOS L 0.8 to 1 um, Ca 5 to 10 fF for the
+  wider drains; the detector's XM1 L 11 to 13 um (thresholds up 20-30 mV). Every shifter now
+  passes 2 MHz 20 mV under the detector's falling threshold at every corner and vdd (delays
+  10 ns at most, 21 ns at ss 105 C 3.0 V), and the fast_hot dropout runs through. Pull-downs of
+  25u alone left ss 105 C 3.0 V failing; a PMOS L of 1.2-1.6 um took the skew past 2 ns at
+  ss 105 C; XM1 twice as long moved the thresholds 100 mV, so that the detector no longer
+  released at ss -40 C 3.6 V (lvlshift and vddl_det benches with vddl set, design runs of
+  2026-12-22).
 - **Symptom:** at slow_cold the dropout's vdd current over the last 4 us of the 10 us off was
   3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause:** not the detector (under 0.1 uA
   with vddl off in its block deck) but the channel's own settling into power-down: with pd
   raised while running at full scale and vddl steady, the same chip deck drew 5.91 uA 3-7 us and
   3.36 uA 7-11 us after pd (design run, slow_cold). The AAF's capacitors charge towards the
   PGA's idle outputs through 1.1 MOhm for about 30 us after a power-down, which is why the
-  power_seq deck measures only after that. **Open:** a 10 us dropout cannot show the power-down
-  current; the row wants a later window or a faster settling into power-down.
+  power_seq deck measures only after that. **Fix:** in power-down, PMOS switches (1u/0.5u) tie
+  the AAF's filter nodes to vdd and NMOS switches (0.5u/1u) its outputs to vss, so that C1's
+  charge comes from vdd in the first 2-3 us instead of over 30 us as the outputs fall down the
+  load; the DC power-down state is as before. 0.095 uA at slow_cold and 0.15 uA at fast_hot over
+  the last 4 us off (21 us decks, design runs of 2026-12-22). The filter nodes alone tied to vdd
+  left 1.97 uA: C1 still followed the outputs down the load.
