@@ -5,7 +5,7 @@ CONF    := signoff/nashrx.toml
 CORNERS := typ slow_hot slow_cold fast_hot fast_cold
 SEQ_VVP := build/rtl/nashrx_seq.vvp
 
-.PHONY: all rtl typ corners wake crossed design gds layout core test-scripts test clean
+.PHONY: all rtl typ corners wake crossed design gds layout core test-scripts test datasheet clean
 
 all: typ
 
@@ -70,9 +70,18 @@ core: layout
 	signoff run signoff/preamp.toml
 	$(PYTHON) layout/plot.py build/layout/preamp.gds doc/preamp_layout.png
 
+# doc/datasheet.md and its plots from the last sign-off run (make test) in build/signoff; the
+# plots need matplotlib, installed into build/pydeps when Python lacks it
+datasheet:
+	python3 -c "import matplotlib" 2>/dev/null || test -d build/pydeps/matplotlib || \
+	  python3 -m pip install --quiet --target build/pydeps matplotlib
+	PYTHONPATH=$(CURDIR)/build/pydeps python3 datasheet/plots.py build doc
+	python3 datasheet/datasheet.py build doc/datasheet.md
+
 # the project's own scripts against hand-worked answers
 test-scripts:
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_datasheet.py
 
 # the sign-off run: the drawn preamp, the crossings, then the chip's configuration, whose last line decides (only
 # SIGNOFF PASS is signed off)
