@@ -9,8 +9,8 @@
 // stopped high (the demodulator's clock watch, asynchronous): the same, but en stays 1, so
 // that the gated clock ck keeps running into the watch and the channel re-wakes by itself.
 // Release: pd low is synchronised by two flip-flops on clk and raises en; the release of
-// stopped is synchronised the same way. A fixed 16 clk cycles (8 us) after en, hold and
-// short fall and rdy rises.
+// stopped is synchronised the same way. A fixed 16 clk cycles (8 us) after en, or after the
+// synchronised release of stopped, hold and short fall and rdy rises.
 // ph is clk gated by hold; the gate's enable is taken on the falling edge, so it changes only
 // while clk is low and no runt pulse reaches the demodulator. ck is clk gated by en, so that in
 // power-down nothing switches on the 3.3 V side (second review, case 3).
@@ -72,16 +72,17 @@ module nashrx_seq (
   // run: en and no stopped clock, the release of stopped synchronised likewise
   logic halt;
   assign halt = clr | stopped;
-  logic run_s1, run_s2;
+  logic run_s1, run_s2, run;
   always_ff @(posedge clk or posedge halt) begin
     if (halt) begin
       run_s1 <= 1'b0;
       run_s2 <= 1'b0;
     end else begin
-      run_s1 <= pd_s2;
+      run_s1 <= 1'b1;
       run_s2 <= run_s1;
     end
   end
+  assign run = en & run_s2;
 
   // fixed hold count from the release
   logic [4:0] count;
@@ -90,12 +91,11 @@ module nashrx_seq (
     if (halt) begin
       count <= '0;
       done  <= 1'b0;
-    end else if (run_s2 && !done) begin
-      if (count == 5'(HOLD_CYCLES - 3)) done <= 1'b1;
+    end else if (run && !done) begin
+      if (count == 5'(HOLD_CYCLES - 1)) done <= 1'b1;
       count <= count + 5'd1;
     end
   end
-  // two cycles of the count sit in the run synchroniser, so done rises HOLD_CYCLES after en
 
   // hold and short leave active low: their level shifters' weak pull-downs take the
   // complement low when vddl is absent, so that hold and short are high on the 3.3 V side (D7)

@@ -8,6 +8,13 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   Icarus had an unknown band between in_low and in_high; a 1 ns clock edge went 0, x, 1, and
   Verilog takes both 0-to-x and x-to-1 as rising edges, so every flip-flop clocked twice.
   **Fix:** one threshold (in_low = in_high = vddl/2) on the input bridges.
+- **Symptom:** after a clock stop, hold and short fell and rdy rose 16 clock cycles after the
+  first clock edge past the release of stopped, two cycles before the sequence's 16 cycles
+  after the synchronised release (the seq bench on the RTL: 1294 failed checks, 371 each on
+  hold_n, short_n and rdy and 181 on ph; the release from pd was right). **Cause:** the run
+  synchroniser sat behind en and the hold count ended two short to make up for it, which holds
+  only when pd releases. **Fix:** the run synchroniser in parallel with pd's, the count started
+  once both en and its output are high, and ending at 16.
 
 ## Preamplifier and bias
 - **Symptom:** preamp gain 30 dB. **Cause:** the PMOS pair at L = 0.4 um had a gds of 57 uS.
