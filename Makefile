@@ -47,6 +47,11 @@ space := $(empty) $(empty)
 design:
 	signoff sim design/design.toml preamp_op noise_op --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/design
 
+# the sequencer's bench and reset test in Icarus, on the RTL and on the gate netlist of make flow
+.PHONY: seq
+seq:
+	python3 benches/seq.py
+
 # the drawn preamp: Magic draws build/layout/preamp.gds from layout/preamp.tcl (rppd's EXTBlock
 # added after), Magic extracts it (layout/extract.toml) and its parallel fingers are merged into
 # the schematic's instances: the netlist that every bench simulates. core then signs off the
@@ -73,6 +78,7 @@ core: layout
 # the project's own scripts against hand-worked answers
 test-scripts:
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_seq_bench.py
 
 # the sign-off run: the drawn preamp, the crossings, then the chip's configuration, whose last line decides (only
 # SIGNOFF PASS is signed off)

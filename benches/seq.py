@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "tests/seq/nashrx_seq_tb.sv")
@@ -109,7 +108,7 @@ def main():
     need(BENCH)
     need(RESET)
     need(args.rtl)
-    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="seq_")
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/seq")
     os.makedirs(folder, exist_ok=True)
 
     rtl = run_view(folder, "rtl", [args.rtl], [])
