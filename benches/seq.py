@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The sequencer's self-checking bench and reset test, in Icarus, on the RTL and the gate netlist.
-
-Prints each view's figures (failures_rtl, reset_unknown_gate, ...) and the worse of the two views
-as failures and reset_unknown. A missing source, a failed compile or run, or a figure missing or
-printed twice stops the bench with a non-zero exit.
-"""
+"""The sequencer's self-checking bench and reset test in Icarus, on the RTL and the gate netlist."""
 import argparse
 import os
 import re

@@ -63,6 +63,12 @@ with tempfile.TemporaryDirectory() as folder:
     expect("g on the rising edge: failed g alone",
            len(lines) == 1 and lines[0].startswith("failed g:"))
 
+    # ph late by 100 ns: its pulses no longer start and end with clk
+    dut = wrong(folder, "ph_late", "assign ph = clk & ph_en;", "assign #100 ph = clk & ph_en;")
+    out = simulate(folder, BENCH, "nashrx_seq_tb", dut, "+directed")
+    expect("ph late: ph_start and ph_width counted",
+           "failed ph_start:" in out and "failed ph_width:" in out)
+
     # reset test: clean, then g without its clear (3 bits at 2 checks of the 2 held clocks)
     f = figures(simulate(folder, RESET, "nashrx_seq_reset_tb", RTL))
     expect("reset: reset_unknown = 0 of 8 checks",

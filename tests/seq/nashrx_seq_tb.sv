@@ -1,5 +1,4 @@
-// nashrx_seq against a model of the wake-up sequence, compared at every clock edge, every
-// asynchronous event and mid-phase; prints failures = N. +directed stops after the directed part.
+// nashrx_seq against a model of its wake-up sequence; +directed leaves out the random part
 `timescale 1ns / 1ps
 
 module nashrx_seq_tb;
@@ -144,9 +143,12 @@ module nashrx_seq_tb;
 
   // every ph pulse starts on a rising clk and lasts its high phase, unless a clear cuts it
   logic ph_last = 1'b0;
+  int ph_pulses = 0, rdy_rises = 0;
+  always @(posedge rdy) rdy_rises++;
   always @(ph) begin
     if (ph === 1'b1 && ph_last !== 1'b1) begin
       t_ph_rise = $realtime;
+      ph_pulses++;
       checks++;
       if ($realtime - t_clk_rise > TOL || clk !== 1'b1)
         fail(10, $sformatf("ph rose %.1f ns after clk", $realtime - t_clk_rise));
@@ -399,6 +401,8 @@ module nashrx_seq_tb;
       if (fail_count[id] > 0)
         $display("failed %s: %0d checks, first at %.1f ns (%s)", name[id], fail_count[id],
                  fail_time[id], fail_note[id]);
+    $display("ph_pulses = %0d", ph_pulses);
+    $display("rdy_rises = %0d", rdy_rises);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
