@@ -5,7 +5,7 @@ CONF    := signoff/nashrx.toml
 CORNERS := typ slow_hot slow_cold fast_hot fast_cold
 SEQ_VVP := build/rtl/nashrx_seq.vvp
 
-.PHONY: all rtl typ corners wake crossed design gds layout core test-scripts test clean
+.PHONY: all rtl typ corners wake crossed design gds layout core flow gate test-scripts test clean
 
 all: typ
 
@@ -25,7 +25,7 @@ corners: rtl layout
 	for c in $(CORNERS); do signoff sim $(CONF) offset --corner $$c --samples 30 || exit 1; done
 
 # power-down release to a settled output, at every corner
-wake: rtl layout
+wake: rtl gate layout
 	for c in $(CORNERS); do signoff sim $(CONF) wake --corner $$c || exit 1; done
 
 # each block's short benches once at the crossings of process against supply, temperature and
@@ -70,13 +70,36 @@ core: layout
 	signoff run signoff/preamp.toml
 	$(PYTHON) layout/plot.py build/layout/preamp.gds doc/preamp_layout.png
 
+# the sequencer through the kit's stock OpenROAD flow (flow/config.mk), slow and fast corners with a
+# 5% derate, in build/flow on 2 threads; its routed gate netlist is build/flow/nashrx_seq.v.
+# 1.6 minutes and 1.7 core-minutes (make flow of 2026-12-22)
+FLOW_OUT := build/flow/results/ihp-sg13g2/nashrx_seq/base
+flow: build/flow/nashrx_seq.v
+build/flow/nashrx_seq.v: rtl/nashrx_seq.sv flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/port_order.py
+	rm -rf build/flow && mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk FLOW_ROOT=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=2 finish > build/flow/flow.log 2>&1 \
+	  || { tail -40 build/flow/flow.log; exit 1; }
+	python3 flow/port_order.py rtl/nashrx_seq.sv $(FLOW_OUT)/6_final.v $@
+
+# the routed gate netlist with the kit's cell models, for d_cosim in wake and clock_stop (the
+# models' ifnone edge paths draw Icarus's 'sorry' notes: it ignores specify blocks; nothing else may)
+CELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GATE_VVP := build/rtl/nashrx_seq_gate.vvp
+gate: $(GATE_VVP)
+$(GATE_VVP): build/flow/nashrx_seq.v
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s nashrx_seq -o $@ $(CELL_V)/sg13g2_udp.v $(CELL_V)/sg13g2_stdcell.v $< \
+	  2> build/rtl/nashrx_seq_gate.log || { cat build/rtl/nashrx_seq_gate.log; exit 1; }
+	! grep -v 'sorry: ifnone with an edge-sensitive path is not supported' build/rtl/nashrx_seq_gate.log
+
 # the project's own scripts against hand-worked answers
 test-scripts:
 	python3 tests/test_merge_fingers.py
 
 # the sign-off run: the drawn preamp, the crossings, then the chip's configuration, whose last line decides (only
 # SIGNOFF PASS is signed off)
-test: rtl layout test-scripts
+test: rtl layout flow gate test-scripts
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
 	@status=0; \
