@@ -1,5 +1,6 @@
 """The datasheet's plots, from the run folders of a sign-off run: plots.py [BUILD] [OUTDIR]"""
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_hot", "fast_cold"]
+TEMP = {"typ": 27, "slow_hot": 105, "slow_cold": -40, "fast_hot": 105, "fast_cold": -40}
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 
 def fail(msg):
@@ -29,6 +34,90 @@ def figure(name, outdir):
     print(f"plots.py: wrote {path}")
 
 
+def figures(path):
+    """The "name = number" lines of a bench's log."""
+    out = {}
+    with open(need(path)) as f:
+        for line in f:
+            m = re.match(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def model_folder(build, corner):
+    return os.path.join(build, "signoff/nashrx/spec/model", corner)
+
+
+def channel(build, corner):
+    """The model built from the model bench's files of a corner, as the bench built it."""
+    import model as bench   # benches/model.py
+    folder = model_folder(build, corner)
+    fig = figures(os.path.join(folder, "command.log"))
+    try:
+        switching = [fig[name] * 1e-9 for name in bench.SWITCHING]
+        ch, _ = bench.build(folder, fig["i_plate_ma"] * 1e-3,
+                            bench.t_lead_s(os.path.join(ROOT, "benches/harness.sp")),
+                            switching, TEMP[corner])
+    except KeyError as err:
+        fail(f"{folder}/command.log has no figure {err}")
+    except bench.model.ModelError as err:
+        fail(str(err))
+    return ch, bench.model, fig
+
+
+def gain(build, outdir):
+    plt.figure(figsize=(6, 3.2))
+    for corner in CORNERS:
+        fig = figures(os.path.join(model_folder(build, corner), "command.log"))
+        try:
+            g = [fig[f"gain_c{c}_db"] for c in range(8)]
+        except KeyError as err:
+            fail(f"the model bench at {corner} printed no {err}")
+        plt.plot(range(8), g, marker="o", ms=3, label=corner)
+    plt.xlabel("code")
+    plt.ylabel("channel gain (dB), plate sense to output")
+    plt.title("gain per code (model)")
+    plt.legend(fontsize=8)
+    plt.grid(alpha=0.3)
+    figure("datasheet_gain.png", outdir)
+
+
+def transfer(build, outdir):
+    ch, m, _ = channel(build, "typ")
+    fields = np.linspace(-1.0, 1.0, 21) * m.B_FS
+    try:
+        out = np.array([ch.output(7, b) for b in fields])
+    except m.ModelError as err:
+        fail(f"transfer at typ: {err}")
+    line = out[-1] * fields / fields[-1]
+    plt.figure(figsize=(6, 3.2))
+    plt.plot(fields * 1e3, out, marker="o", ms=3, label="output")
+    plt.plot(fields * 1e3, 1e3 * (out - line), ls="--", label="its deviation from the line through full scale, mV")
+    plt.xlabel("field at the plate (mT), up to full scale")
+    plt.ylabel("outp - outn (V)")
+    plt.title("output against field, code 7, typ (model)")
+    plt.legend(fontsize=8)
+    plt.grid(alpha=0.3)
+    figure("datasheet_transfer.png", outdir)
+
+
+def noise(build, outdir):
+    ch, m, fig = channel(build, "slow_hot")
+    n = m.read_table(os.path.join(model_folder(build, "slow_hot"), "model_noise"), ["total", "plate"])
+    h = np.abs(ch.chain(n["x"], 7)) / (m.PLATE_SENS * fig["i_plate_ma"] * 1e-3)
+    plt.figure(figsize=(6, 3.2))
+    plt.semilogx(n["x"], 1e9 * np.sqrt(n["total"] - n["plate"]) / h, marker="o", label="front end")
+    plt.semilogx(n["x"], 1e9 * np.sqrt(n["plate"]) / h, marker="s", label="plate (700 Ohm)")
+    plt.ylim(bottom=0)
+    plt.xlabel("frequency (Hz): the clock's odd harmonics")
+    plt.ylabel("nV/rtHz at the plate's sense terminals")
+    plt.title("noise density, slow_hot, code 7 (.noise)")
+    plt.legend(fontsize=8)
+    plt.grid(alpha=0.3, which="both")
+    figure("datasheet_noise.png", outdir)
+
+
 def wake(build, outdir):
     data = np.loadtxt(need(os.path.join(build, "signoff/nashrx/spec/wake/typ/wake.wave.txt")))
     t, vd, rdy = data[:, 0], data[:, 1], data[:, 3]
@@ -47,6 +136,9 @@ def wake(build, outdir):
 def main():
     build = sys.argv[1] if len(sys.argv) > 1 else "build"
     outdir = sys.argv[2] if len(sys.argv) > 2 else "doc"
+    gain(build, outdir)
+    transfer(build, outdir)
+    noise(build, outdir)
     wake(build, outdir)
 
 
