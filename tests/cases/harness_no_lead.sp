@@ -1,0 +1,2 @@
+* a harness whose lead has no unit
+.param t_lead = 12
