@@ -87,7 +87,12 @@ def build(folder, plate_i, t_lead, switching, temp_c):
     an = model.read_table(path("model_aafnoise"), ["aaf"])
 
     # compression: the preamp about its offset, the PGA's two stages at code 7
-    dc = model.read_table(path("model_dc"), ["field", "pre", "in1", "out1", "in2", "out2"])
+    names = ["field", "pre", "in1", "out1", "in2", "out2"]
+    up = model.read_table(path("model_dc_up"), names)
+    down = model.read_table(path("model_dc_down"), names)
+    if up["x"][0] != 0 or down["x"][0] != 0:
+        raise model.ModelError("model_dc: a half sweep that does not start at the operating point")
+    dc = {name: np.concatenate([down[name][:0:-1], up[name]]) for name in ["x"] + names}
     mid = np.argmin(np.abs(dc["x"]))
     pre_c = model.Compression(dc["field"], dc["pre"], dc["field"][mid])
     st1 = model.Compression(dc["in1"], dc["out1"], dc["in1"][mid])

@@ -19,8 +19,8 @@ xpl hp_ip hp_in hp_sp hp_sn fld plate vos=800u
 vfld fld fdc dc 0 ac 1
 vsw sw 0 0
 efld fdc 0 sw 0 20m
-bs1 xc.hpf_n xc.hpf_p i = 125n*v(sw)
-bs2 xc.xpga.g2b_ xc.xpga.g2a i = 400n*v(sw)
+bs1 xc.hpf_n xc.hpf_p i = 80n*v(sw)
+bs2 xc.xpga.g2b_ xc.xpga.g2a i = 300n*v(sw)
 iiref cvss iref 10u
 xc cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref outp outn
 + ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d stopped_l por_nc nashrx_core
@@ -62,17 +62,25 @@ let plate = onoise_r.xpl.r1^2 + onoise_r.xpl.r2^2 + onoise_r.xpl.r3^2 + onoise_r
 let total = onoise_spectrum^2
 wrdata model_noise total plate
 
-* the DC transfers; the plate current at the operating point (sw = 0)
-dc vsw -1 1 0.025
+* the DC transfers, from the operating point up, then down (from an end, the operating point
+* failed at slow_hot); the plate current at the operating point
+dc vsw 0 1 0.025
 let field = v(fdc)
 let pre = v(xc.pre_p) - v(xc.pre_n)
 let in1 = v(xc.hpf_p) - v(xc.hpf_n)
 let out1 = v(xc.xpga.d1a) - v(xc.xpga.d1b)
 let in2 = v(xc.xpga.g2a) - v(xc.xpga.g2b_)
 let out2 = v(xc.pga_p) - v(xc.pga_n)
-wrdata model_dc field pre in1 out1 in2 out2
-meas dc i_plate find i(v.xpl.vmeas) at=0
-let i_plate_ma = i_plate*1000
+wrdata model_dc_up field pre in1 out1 in2 out2
+let i_plate_ma = i(v.xpl.vmeas)[0]*1000
 echo "i_plate_ma = $&i_plate_ma"
+dc vsw 0 -1 -0.025
+let field = v(fdc)
+let pre = v(xc.pre_p) - v(xc.pre_n)
+let in1 = v(xc.hpf_p) - v(xc.hpf_n)
+let out1 = v(xc.xpga.d1a) - v(xc.xpga.d1b)
+let in2 = v(xc.xpga.g2a) - v(xc.xpga.g2b_)
+let out2 = v(xc.pga_p) - v(xc.pga_n)
+wrdata model_dc_down field pre in1 out1 in2 out2
 .endc
 .end

@@ -140,13 +140,27 @@ def fit_aaf(f, h):
 
 class Compression:
     """The DC transfer of a stage, y = f(x) about its operating point x0, as a map from the
-    linear output to the actual one: n(v) = f(x0 + v/g) - f(x0), g the slope at x0."""
+    linear output to the actual one: n(v) = f(x0 + v/g) - f(x0), g the slope at x0. The fit
+    takes the sweep only as far out from x0 as the slope stays above half its value there, so
+    that a clipped end does not bend it."""
 
     def __init__(self, x, y, x0, degree=7):
         order = np.argsort(x)
         x, y = x[order], y[order]
         if len(x) < degree + 2 or np.any(np.diff(x) <= 0):
             raise ModelError("DC transfer: too few or repeated points")
+        slope = np.gradient(y, x)
+        at = np.argmin(np.abs(x - x0))
+        steep = np.abs(slope) >= 0.5 * np.abs(slope[at])
+        lo = at
+        while lo > 0 and steep[lo - 1]:
+            lo -= 1
+        hi = at
+        while hi < len(x) - 1 and steep[hi + 1]:
+            hi += 1
+        x, y = x[lo:hi + 1], y[lo:hi + 1]
+        if len(x) < degree + 2:
+            raise ModelError("DC transfer: too few points before it clips")
         self.poly = np.polynomial.Polynomial.fit(x, y, degree)
         self.x0 = x0
         self.gain = self.poly.deriv()(x0)

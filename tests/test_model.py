@@ -144,6 +144,15 @@ def check_compression():
     return ok and ok2 and beyond, f"{c(0.5):.5f}, {c2(0.1):.5f}"
 
 
+def check_clipped():
+    # v - v^3/30 clipped at +-1.2 (x about 1.25) and swept to +-2: the clipped ends are left out
+    x = np.linspace(-2, 2, 161)
+    c = model.Compression(x, np.clip(x - x ** 3 / 30, -1.2, 1.2), 0.0)
+    want = 0.5 - 0.5 ** 3 / 30
+    beyond = expect_error(lambda: c(1.5))
+    return abs(c(0.5) - want) < 1e-4 and c.span[1] < 1.3 and beyond, f"{c(0.5):.6f}, want {want:.6f}; span {c.span}"
+
+
 def check_sfdr():
     # a cubic at the PGA output, v - v^3/30: HD3 of a sine of peak Y is (Y^3/120) against
     # Y - Y^3/40 for a square chopped signal; the one-pole chopped signal is near enough
