@@ -545,3 +545,17 @@ are that branch's.
   PGA's idle outputs through 1.1 MOhm for about 30 us after a power-down, which is why the
   power_seq deck measures only after that. **Open:** a 10 us dropout cannot show the power-down
   current; the row wants a later window or a faster settling into power-down.
+
+## Model
+- **Symptom:** the model's code-4 gain read 0.13 dB under the transistor channel's at typ.
+  **Cause:** the demodulator was
+  modelled as switching where its output crossed zero, the closing of the other switches, 4 ns
+  after the opening; through the break-before-make gap the output holds the value at the
+  opening, while the chopped signal is still turning. **Fix:** the demodulator deck reads both
+  the opening (peak of a ramp through the edge) and the closing, and the model holds the output
+  through each gap: -0.06 dB at typ. **Open:** the model's best lead at typ is 2 ns against
+  the chip's 6 ns (bench fullscale), so its demodulator still acts about 4 ns late, and its
+  code-7 gain at the stated 7 ns is 0.13 dB under its own best.
+- **Symptom:** the preamplifier's fitted response was 0.1 dB high at 2 MHz and 0.4 dB off at
+  100 MHz. **Cause:** two real poles; its in-circuit response also has a doublet near 0.5 MHz
+  and a third pole. **Fix:** a doublet and three poles, 0.02 dB over 0.2-100 MHz.
