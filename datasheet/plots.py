@@ -26,7 +26,13 @@ def need(path):
     return path
 
 
-def figure(name, outdir):
+def figure(name, outdir, xlabel, ylabel, title, legend=True):
+    plt.xlabel(xlabel)
+    plt.ylabel(ylabel)
+    plt.title(title)
+    if legend:
+        plt.legend(fontsize=8)
+    plt.grid(alpha=0.3, which="both")
     path = os.path.join(outdir, name)
     plt.tight_layout()
     plt.savefig(path, dpi=80)
@@ -75,12 +81,8 @@ def gain(build, outdir):
         except KeyError as err:
             fail(f"the model bench at {corner} printed no {err}")
         plt.plot(range(8), g, marker="o", ms=3, label=corner)
-    plt.xlabel("code")
-    plt.ylabel("channel gain (dB), plate sense to output")
-    plt.title("gain per code (model)")
-    plt.legend(fontsize=8)
-    plt.grid(alpha=0.3)
-    figure("datasheet_gain.png", outdir)
+    figure("datasheet_gain.png", outdir, "code", "channel gain (dB), plate sense to output",
+           "gain per code (model)")
 
 
 def transfer(build, outdir):
@@ -94,12 +96,8 @@ def transfer(build, outdir):
     plt.figure(figsize=(6, 3.2))
     plt.plot(fields * 1e3, out, marker="o", ms=3, label="output")
     plt.plot(fields * 1e3, 1e3 * (out - line), ls="--", label="its deviation from the line through full scale, mV")
-    plt.xlabel("field at the plate (mT), up to full scale")
-    plt.ylabel("outp - outn (V)")
-    plt.title("output against field, code 7, typ (model)")
-    plt.legend(fontsize=8)
-    plt.grid(alpha=0.3)
-    figure("datasheet_transfer.png", outdir)
+    figure("datasheet_transfer.png", outdir, "field at the plate (mT), up to full scale",
+           "outp - outn (V)", "output against field, code 7, typ (model)")
 
 
 def noise(build, outdir):
@@ -110,12 +108,8 @@ def noise(build, outdir):
     plt.semilogx(n["x"], 1e9 * np.sqrt(n["total"] - n["plate"]) / h, marker="o", label="front end")
     plt.semilogx(n["x"], 1e9 * np.sqrt(n["plate"]) / h, marker="s", label="plate (700 Ohm)")
     plt.ylim(bottom=0)
-    plt.xlabel("frequency (Hz): the clock's odd harmonics")
-    plt.ylabel("nV/rtHz at the plate's sense terminals")
-    plt.title("noise density, slow_hot, code 7 (.noise)")
-    plt.legend(fontsize=8)
-    plt.grid(alpha=0.3, which="both")
-    figure("datasheet_noise.png", outdir)
+    figure("datasheet_noise.png", outdir, "frequency (Hz): the clock's odd harmonics",
+           "nV/rtHz at the plate's sense terminals", "noise density, slow_hot, code 7 (.noise)")
 
 
 def wake(build, outdir):
@@ -125,12 +119,8 @@ def wake(build, outdir):
     plt.plot(t * 1e6, vd, label="outp - outn (V)")
     plt.plot(t * 1e6, rdy, label="rdy (V)")
     plt.axvline(2.0, color="grey", lw=0.8, ls=":")
-    plt.xlabel("time (us); pd released at 2 us")
-    plt.ylabel("V")
-    plt.title("wake from power-down, typ, full scale, code 7")
-    plt.legend(loc="lower right")
-    plt.grid(alpha=0.3)
-    figure("datasheet_wake.png", outdir)
+    figure("datasheet_wake.png", outdir, "time (us); pd released at 2 us", "V",
+           "wake from power-down, typ, full scale, code 7")
 
 
 def main():
