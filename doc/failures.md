@@ -581,3 +581,8 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
 - **Symptom:** the preamplifier's fitted response was 0.1 dB high at 2 MHz and 0.4 dB off at
   100 MHz. **Cause:** two real poles; its in-circuit response also has a doublet near 0.5 MHz
   and a third pole. **Fix:** a doublet and three poles, 0.02 dB over 0.2-100 MHz.
+- **Symptom:** with the plate's source starved (drawn at L = 3 or 4 um, or with 80 of its 194
+  units, about 0.82 mA), the channel's operating point at slow_hot failed in the model bench's
+  AC deck (gmin and source stepping, then the transient fallback, which the benches refuse).
+  **Cause:** not found; the planted faults meant to lower the SNR figure met it first.
+  **Open:** the channel's operating point with the plate well under its 2 mA.
