@@ -567,6 +567,14 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   load; the DC power-down state is as before. 0.095 uA at slow_cold and 0.15 uA at fast_hot over
   the last 4 us off (21 us decks, design runs of 2026-12-22). The filter nodes alone tied to vdd
   left 1.97 uA: C1 still followed the outputs down the load.
+- **Symptom:** in the CI run of commit 4721ff1 both dropout transients stopped ('timestep too
+  small', cause unrecorded): at fast_hot 1.09 us after the loss starts, as vlo rises; at
+  slow_cold 1.75 us after vddl is back. The design runs of commit fa03bd4 ran through at both.
+  Between them the sequencer's clock-stop count was mended, which moves its events; nothing in
+  the analog cells changed. **Cause:** not found. The co-simulated sequencer keeps its outputs'
+  1.2 V swing while vddl is off, so the shifters' vddl inverters see gates at 1.08-1.32 V with
+  their supply at 0, a state the real cells cannot make. **Open:** the sequencer's outputs
+  scaled with vddl in the top level's bridge, then the stops again.
 
 ## Model
 - **Symptom:** the model's code-4 gain read 0.13 dB under the transistor channel's at typ.
