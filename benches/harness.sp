@@ -45,7 +45,7 @@ xchip cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref clk pd c2 c1 c0 rdy outp outn
 xb bvdd bvddl cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref clk pd c2 c1 c0 outp outn fld bench
 + vos={vos} bfs={bfs} tlead={tlead} tclk={tclk} tpd=1 code={code} nfon={nfon}
 xchip cvdd cvss cvddl hp_ip hp_in hp_sp hp_sn iref outp outn
-+ ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d stopped_l por_nc nashrx_core
++ ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d stopped_l nashrx_core
 * 10 ps edges, as the sequencer's bridge makes them
 ven_d en_d 0 {vddl}
 vsu1_d su1_d 0 {vddl}

@@ -12,7 +12,7 @@ XMd1n srcb src 0 0 sg13_lv_nmos w=0.75u l=0.13u
 XMd2p in srcb vddl vddl sg13_lv_pmos w=1.5u l=0.13u
 XMd2n in srcb 0 0 sg13_lv_nmos w=0.75u l=0.13u
 
-xls vddl vdd 0 0 in out outb lvlshift
+xls vddl vdd 0 in out outb lvlshift
 * load: the demodulator's phase inverter and its route
 cout out 0 20f
 coutb outb 0 20f

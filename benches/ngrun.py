@@ -8,8 +8,7 @@ with its .param lines set, runs ngspice in $SIGNOFF_DIR, and returns the figures
 ("name = number"). It stops the bench (non-zero exit) on an ngspice error, a failed measure, a
 missing figure, an operating point that ngspice could find only by its transient fallback, or a
 co-simulation that did not load, or a transient that stopped (design review D9, R7). Every deck
-runs at the harness's one tolerance setting. --gate loads the routed gate netlist in the RTL's
-place.
+runs at the harness's one tolerance setting.
 """
 import os
 import re
@@ -19,8 +18,6 @@ import sys
 
 ROOT = os.getcwd()
 SEQ = "build/rtl/nashrx_seq.vvp"
-# the routed gate netlist on the kit's cell models (make gate), loaded under the RTL's name
-SEQ_GATE = "build/rtl/nashrx_seq_gate.vvp"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -40,7 +37,7 @@ def simulate(folder, tag, text):
         return proc, f.read(), log
 
 
-def run(deck, tag, params, want, seq=SEQ):
+def run(deck, tag, params, want):
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_HEADER"]) as f:
         header = f.read()
@@ -76,11 +73,7 @@ def run(deck, tag, params, want, seq=SEQ):
     # ngspice lowercases the netlist, sim_args too: the top level names the compiled sequencer
     # by a bare lowercase name, which is copied into the run folder
     if os.path.basename(SEQ) in deck_text:
-        if not os.path.isfile(os.path.join(ROOT, seq)):
-            fail(f"no {seq}")
-        shutil.copy(os.path.join(ROOT, seq), os.path.join(folder, os.path.basename(SEQ)))
-    elif seq != SEQ:
-        fail(f"{deck} loads no sequencer for {seq}")
+        shutil.copy(os.path.join(ROOT, SEQ), os.path.join(folder, os.path.basename(SEQ)))
     proc, text, log = simulate(folder, tag, deck_text)
     if proc.returncode != 0:
         fail(f"ngspice exit {proc.returncode} in {log}")
@@ -103,14 +96,10 @@ def run(deck, tag, params, want, seq=SEQ):
 
 
 if __name__ == "__main__":
-    # a bench of one transient: python3 benches/ngrun.py [--gate] DECK FIGURE [FIGURE ...]
-    args = sys.argv[1:]
-    seq = SEQ
-    if args[:1] == ["--gate"]:
-        seq, args = SEQ_GATE, args[1:]
-    if len(args) < 2:
-        fail("usage: ngrun.py [--gate] DECK FIGURE [FIGURE ...]")
-    deck = args[0]
+    # a bench of one transient: python3 benches/ngrun.py DECK FIGURE [FIGURE ...]
+    if len(sys.argv) < 3:
+        fail("usage: ngrun.py DECK FIGURE [FIGURE ...]")
+    deck = sys.argv[1]
     tag = os.path.splitext(os.path.basename(deck))[0]
-    for name, value in run(deck, tag, {}, args[1:], seq).items():
+    for name, value in run(deck, tag, {}, sys.argv[2:]).items():
         print(f"{name} = {value:.6g}")

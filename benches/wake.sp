@@ -28,8 +28,6 @@ end
 meas tran trdy when v(rdy)=0.5 rise=1
 let vd = v(outp)-v(outn)
 meas tran vfinal avg vd from=50u to=54u
-* the waveform for the datasheet's plot (datasheet/plots.py)
-wrdata wake.wave.txt vd v(rdy)
 * zero where the output leaves the 1% band for the last time
 let band = abs(vd - vfinal) - 0.01*abs(vfinal)
 meas tran tout when band=0 cross=last

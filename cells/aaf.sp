@@ -26,16 +26,6 @@ XR2n  n1n n2n vss rppd w=0.5u l=1096u
 XC1n  n1n outn cap_cmim w=81.6u l=81.6u
 XC2n  n2n vss cap_cmim w=44.6u l=44.6u
 
-* pd: the filter's nodes to vdd and the outputs to vss within 3 us. The PGA's idle outputs are near
-* vdd; through 1.1 MOhm, and with C1 following the outputs down the 100 kOhm load, the capacitors
-* took 30 us to settle and drew 2-6 uA from vdd the while
-XMzp1 n1p en vdd vdd sg13_hv_pmos w=1u l=0.5u             ; about 3x the output's pull-down, so n1 stays near vdd; 0.1 nA off at ff 105 C
-XMzp2 n2p en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMzn1 n1n en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMzn2 n2n en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMzop outp enb vss vss sg13_hv_nmos w=0.5u l=1u           ; C1 and 10 pF of load from 3 V in about 2 us
-XMzon outn enb vss vss sg13_hv_nmos w=0.5u l=1u
-
 * buffer, leg p: NMOS pair (window 1.3-2.5 V at vdd 3.0 V), PMOS common-source output
 * Offset, 3 sigma at the output, both legs (kit: delvto 7 and 4.5 mV um, factuo 0.5 and 0.4 % um,
 * w and l 3 nm an instance; Id/gm1 91 mV): pair Vt 0.89 mV, pair beta and w/l 0.10, mirror Vt x

@@ -1,26 +1,24 @@
-* lvlshift: vddl logic to vdd logic, non-inverting; out = 0, outb = 1 while vddl is absent or force is high
-.subckt lvlshift vddl vdd vss force in out outb
+* lvlshift: vddl logic to vdd logic, non-inverting; out = 0, outb = 1 while vddl is absent
+.subckt lvlshift vddl vdd vss in out outb
 
 * vddl inverters; the first is the sequencer's whole load
-XMi1n inb in  vss  vss  sg13_lv_nmos w=1.5u l=0.13u   $ drives XMnb's 40u gate
-XMi1p inb in  vddl vddl sg13_lv_pmos w=3u   l=0.13u   $ 2x for hole mobility
-XMi2n ind inb vss  vss  sg13_lv_nmos w=3u   l=0.13u   $ drives XMna's 40u gate
-XMi2p ind inb vddl vddl sg13_lv_pmos w=3u   l=0.13u   $ as wide as its NMOS: delays out's rise toward its fall
+XMi1n inb in  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ minimum load on the sequencer
+XMi1p inb in  vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ 2x for hole mobility
+XMi2n ind inb vss  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives XMna's 10u gate
+XMi2p ind inb vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ as wide as its NMOS: delays out's rise toward its fall
 
-* latch pull-downs: sized for the lowest vddl that still passes 2 MHz, not for 1.08 V: that floor
-* must sit under the vddl-low detector's falling threshold at every corner and vdd, so that the
-* force, not a stalled latch, takes over as vddl falls (0.70 V against 0.72 V at ss 105 C, 3.0 V)
-XMna a ind vss vss sg13_hv_nmos w=40u l=0.45u
-XMnb b inb vss vss sg13_hv_nmos w=40u l=0.45u
+* latch pull-downs: 1.08 V of gate drive at ss -40 C gives 33 uA/um, so 10u sinks about 2.5x what
+* the long-L PMOS sources with 3.6 V of gate drive
+XMna a ind vss vss sg13_hv_nmos w=10u l=0.45u
+XMnb b inb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * cross-coupled PMOS: long L to lose to the pull-downs, and no longer, as a's rise sets out's fall
-* (1.2 um took the skew past 2 ns at ss 105 C, 3.0 V)
-XMpa a b vdd vdd sg13_hv_pmos w=1u l=1u
-XMpb b a vdd vdd sg13_hv_pmos w=1u l=1u
+XMpa a b vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMpb b a vdd vdd sg13_hv_pmos w=1u l=0.8u
 
 * At -40 C the PMOS leak only a few nA while vdd ramps, so the latch follows its capacitances:
 * Ca ties a to vdd so that a rises ahead of b with vddl absent
-XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF against the 40u pull-downs' drain junctions; 20 fF took the skew past 2 ns
+XCa a vdd cap_cmim w=1.8u l=1.8u                  $ 5 fF; 2.2 fF still sets the default
 
 * vddl-absent default: XMkb pulls b low once a is high, through XMsb, which conducts only while
 * b is above vddl by a PMOS threshold. With vddl up XMsb is off while b is low, so the latch
@@ -29,11 +27,6 @@ XCa a vdd cap_cmim w=2.6u l=2.6u                  $ 10 fF against the 40u pull-d
 XMkb m  a    vss vss sg13_hv_nmos w=2u   l=0.45u   $ strong: beats XMpb while vdd ramps
 XMsb m  vddl b   vdd sg13_hv_pmos w=2u   l=0.45u   $ as wide as XMkb
 XMkw b  a    vss vss sg13_hv_nmos w=0.3u l=2u      $ weak keeper: takes b the rest of the way to 0
-
-* force (vdd logic, from the vddl-low detector): b low, then XMpa takes a high. About 5x XMpb; it
-* cannot beat XMna, so a shifter whose input is still high keeps out high until the sequencer,
-* cleared by the same detector, takes the input low
-XMf  b  force vss vss sg13_hv_nmos w=1u l=0.45u
 
 * output inverters: a phase inverter or the enables of four blocks, and their route. The NMOS
 * is near the PMOS in width, so the threshold sits low and out falls early on a's slow rise

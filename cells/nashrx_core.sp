@@ -1,6 +1,6 @@
 * nashrx core: the analog channel, level shifters, decoupling and wire loads
 .subckt nashrx_core vdd vss vddl hp_ip hp_in hp_sp hp_sn iref outp outn
-+ ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d stopped_l por_l
++ ph_d ck_d en_d hold_n_d short_n_d g2_d g1_d g0_d su3_d su2_d su1_d stopped_l
 
 * ---- analog chain
 xbias vdd vss en enb su2 su2b iref hp_ip hp_in ib_pre ib_pga ib_aaf hall_bias
@@ -10,29 +10,24 @@ xpga  vdd vss en su1b su3 su3b hpf_p hpf_n pga_p pga_n g2 g1 g0 g2b g1b g0b ib_p
 xdem  vdd vss pga_p pga_n dem_p dem_n ph hold ck stopped demod
 xaaf  vdd vss en dem_p dem_n outp outn short ib_aaf aaf
 
-* ---- vddl low (design review R11): vlo forces every shifter to its vddl-absent state and, through
-* xld_por, clears the sequencer, whose 16-cycle hold then runs again on vddl's return
-xdet   vdd vss vddl vlo vlob_nc vddl_det
-
 * ---- 1.2 V to 3.3 V. hold and short must default high when vddl is absent (design review D7):
 * the sequencer drives their complements, whose shifter output the vddl-absent pull-down takes
 * low, so the shifter's outb (hold, short) goes high.
-xls_ph  vddl vdd vss vlo ph_l      ph      phb_nc    lvlshift
-xls_ck  vddl vdd vss vlo ck_l      ck      ckb_nc    lvlshift
-xls_en  vddl vdd vss vlo en_l      en      enb       lvlshift
-xls_ho  vddl vdd vss vlo hold_n_l  hold_n  hold      lvlshift
-xls_sh  vddl vdd vss vlo short_n_l short_n short     lvlshift
-xls_g2  vddl vdd vss vlo g2_l      g2      g2b       lvlshift
-xls_g1  vddl vdd vss vlo g1_l      g1      g1b       lvlshift
-xls_g0  vddl vdd vss vlo g0_l      g0      g0b       lvlshift
+xls_ph  vddl vdd vss ph_l      ph      phb_nc    lvlshift
+xls_ck  vddl vdd vss ck_l      ck      ckb_nc    lvlshift
+xls_en  vddl vdd vss en_l      en      enb       lvlshift
+xls_ho  vddl vdd vss hold_n_l  hold_n  hold      lvlshift
+xls_sh  vddl vdd vss short_n_l short_n short     lvlshift
+xls_g2  vddl vdd vss g2_l      g2      g2b       lvlshift
+xls_g1  vddl vdd vss g1_l      g1      g1b       lvlshift
+xls_g0  vddl vdd vss g0_l      g0      g0b       lvlshift
 * start-up phases: with vddl absent their outputs sit low, the start-up state
-xls_s1  vddl vdd vss vlo su1_l     su1_nc  su1b      lvlshift
-xls_s2  vddl vdd vss vlo su2_l     su2     su2b      lvlshift
-xls_s3  vddl vdd vss vlo su3_l     su3     su3b      lvlshift
+xls_s1  vddl vdd vss su1_l     su1_nc  su1b      lvlshift
+xls_s2  vddl vdd vss su2_l     su2     su2b      lvlshift
+xls_s3  vddl vdd vss su3_l     su3     su3b      lvlshift
 
-* ---- 3.3 V to 1.2 V: the clock watch's stopped, and the detector's por
+* ---- 3.3 V to 1.2 V: the clock watch's stopped
 xld_st  vddl vss stopped stopped_l lvldown
-xld_por vddl vss vlo     por_l     lvldown
 
 * The output cells' drive (a size-1 buffer, about 2 kOhm) into its route to the shifter: the edge
 * is this RC's, not the bridge's. The bridge's 0.3 ns ramp straight into a shifter's gate
@@ -101,7 +96,6 @@ Cw_g2b  g2b     vss 20f  ; wire load, 200 um
 Cw_g1b  g1b     vss 20f  ; wire load, 200 um
 Cw_g0b  g0b     vss 20f  ; wire load, 200 um
 Cw_stp  stopped vss 10f  ; wire load, 100 um
-Cw_vlo  vlo     vss 80f  ; wire load, 800 um to the eleven shifters and xld_por
 Cw_s1b  su1b    vss 20f  ; wire load, 200 um to the PGA
 Cw_s2   su2     vss 10f  ; wire load, 100 um to the plate bias
 Cw_s2b  su2b    vss 10f  ; wire load, 100 um

@@ -4,26 +4,23 @@
 // phase is the link's at every wake (design review D1).
 //
 // pd high (asynchronous): en = 0, hold = short = 1 (hold_n = short_n = 0), ph = 0, rdy = 0,
-// counter cleared. por (the vddl-low detector's, asynchronous) clears exactly what pd clears: it
-// is high while vddl ramps up, so the flip-flops start cleared and the 16-cycle hold runs again.
+// counter cleared.
 // stopped high (the demodulator's clock watch, asynchronous): the same, but en stays 1, so
 // that the gated clock ck keeps running into the watch and the channel re-wakes by itself.
 // Release: pd low is synchronised by two flip-flops on clk and raises en; the release of
-// stopped is synchronised the same way. A fixed 16 clk cycles (8 us) after en, or after the
-// synchronised release of stopped, hold and short fall and rdy rises.
+// stopped is synchronised the same way. A fixed 16 clk cycles (8 us) after en, hold and
+// short fall and rdy rises.
 // ph is clk gated by hold; the gate's enable is taken on the falling edge, so it changes only
 // while clk is low and no runt pulse reaches the demodulator. ck is clk gated by en, so that in
 // power-down nothing switches on the 3.3 V side (second review, case 3).
 // code is registered on the falling edge of clk and so applied at a half-period boundary.
 // su[3:1] order the analog start-up after en (the PGA's tails, the plate bias's preset, the
-// PGA's input and link ties): each rises a fixed count of clk after en and falls only with pd
-// or por.
+// PGA's input and link ties): each rises a fixed count of clk after en and falls only with pd.
 `timescale 1ns / 1ps
 
 module nashrx_seq (
     input  logic       clk,
     input  logic       pd,
-    input  logic       por,
     input  logic       stopped,
     input  logic [2:0] code,
     output logic       ph,
@@ -37,14 +34,10 @@ module nashrx_seq (
 );
   localparam int unsigned HOLD_CYCLES = 16;
 
-  // power-down or power-on clear
-  logic clr;
-  assign clr = pd | por;
-
-  // power-down release: two flip-flops on clk, cleared by pd or por
+  // power-down release: two flip-flops on clk, cleared by pd
   logic pd_s1, pd_s2;
-  always_ff @(posedge clk or posedge clr) begin
-    if (clr) begin
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
       pd_s1 <= 1'b0;
       pd_s2 <= 1'b0;
     end else begin
@@ -57,8 +50,8 @@ module nashrx_seq (
   // analog start-up phases: not cleared by stopped, since the channel stays biased through a
   // clock stop
   logic [2:0] scount;
-  always_ff @(posedge clk or posedge clr) begin
-    if (clr) begin
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
       scount <= '0;
       su     <= '0;
     end else if (en) begin
@@ -71,18 +64,17 @@ module nashrx_seq (
 
   // run: en and no stopped clock, the release of stopped synchronised likewise
   logic halt;
-  assign halt = clr | stopped;
-  logic run_s1, run_s2, run;
+  assign halt = pd | stopped;
+  logic run_s1, run_s2;
   always_ff @(posedge clk or posedge halt) begin
     if (halt) begin
       run_s1 <= 1'b0;
       run_s2 <= 1'b0;
     end else begin
-      run_s1 <= 1'b1;
+      run_s1 <= pd_s2;
       run_s2 <= run_s1;
     end
   end
-  assign run = en & run_s2;
 
   // fixed hold count from the release
   logic [4:0] count;
@@ -91,11 +83,12 @@ module nashrx_seq (
     if (halt) begin
       count <= '0;
       done  <= 1'b0;
-    end else if (run && !done) begin
-      if (count == 5'(HOLD_CYCLES - 1)) done <= 1'b1;
+    end else if (run_s2 && !done) begin
+      if (count == 5'(HOLD_CYCLES - 3)) done <= 1'b1;
       count <= count + 5'd1;
     end
   end
+  // two cycles of the count sit in the run synchroniser, so done rises HOLD_CYCLES after en
 
   // hold and short leave active low: their level shifters' weak pull-downs take the
   // complement low when vddl is absent, so that hold and short are high on the 3.3 V side (D7)
@@ -116,8 +109,8 @@ module nashrx_seq (
   assign ck = clk & en;
 
   // gain code, applied at the falling edge
-  always_ff @(negedge clk or posedge clr) begin
-    if (clr) g <= 3'd0;
+  always_ff @(negedge clk or posedge pd) begin
+    if (pd) g <= 3'd0;
     else g <= code;
   end
 endmodule

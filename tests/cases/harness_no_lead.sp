@@ -1,2 +1,0 @@
-* a harness whose lead has no unit
-.param t_lead = 12

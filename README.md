@@ -40,15 +40,6 @@ decks that no sign-off row reads (`make design`). `doc/design_review.rst` is
 the project's review table (each review finding with its failing case, fix and test),
 `doc/failures.md` the design failures met, `doc/crossed.md` the last run of `make crossed`.
 
-A vddl-low detector on the 3.3 V side (`cells/vddl_det.sp`) forces every level shifter to its
-vddl-absent default (en low, hold and short high, ph and ck low) while vddl is under 0.64-1.0 V,
-and clears the sequencer (por) when vddl comes back, so that the 16-cycle hold runs again before
-rdy. The sequencer has a self-checking SystemVerilog bench around a reference model and a reset
-test in Icarus (`tests/seq/`, `benches/seq.py`), and goes through the kit's stock OpenROAD flow
-on sg13g2_stdcell (`flow/`, slow and fast corners, 5% derate); its routed gate netlist, on the
-kit's cell models, is what the wake and clock_stop decks co-simulate, the other chip decks the
-RTL. `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run.
-
 ## Pins
 
 | pin | level | function |
@@ -122,8 +113,4 @@ The designer's targets:
     make crossed          # the short block benches at the crossings, recorded in doc/crossed.md
     make design           # schematic design decks (design/design.toml): the preamp's operating point
                           # and its devices' noise shares at the five corners, in build/design
-    make flow             # the sequencer through the stock OpenROAD flow (build/flow/nashrx_seq.v)
-    make seq              # the sequencer's self-checking bench and reset test, RTL and gate netlist
-    make model            # the error and noise model at every corner, recorded in doc/model.md
-    make datasheet        # doc/datasheet.md and its plots from the last sign-off run (make test)
     make test             # the sign-off run that CI makes

@@ -8,13 +8,6 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   Icarus had an unknown band between in_low and in_high; a 1 ns clock edge went 0, x, 1, and
   Verilog takes both 0-to-x and x-to-1 as rising edges, so every flip-flop clocked twice.
   **Fix:** one threshold (in_low = in_high = vddl/2) on the input bridges.
-- **Symptom:** after a clock stop, hold and short fell and rdy rose 16 clock cycles after the
-  first clock edge past the release of stopped, two cycles before the sequence's 16 cycles
-  after the synchronised release (the seq bench on the RTL: 1294 failed checks, 371 each on
-  hold_n, short_n and rdy and 181 on ph; the release from pd was right). **Cause:** the run
-  synchroniser sat behind en and the hold count ended two short to make up for it, which holds
-  only when pd releases. **Fix:** the run synchroniser in parallel with pd's, the count started
-  once both en and its output are high, and ending at 16.
 
 ## Preamplifier and bias
 - **Symptom:** preamp gain 30 dB. **Cause:** the PMOS pair at L = 0.4 um had a gds of 57 uS.
@@ -510,7 +503,9 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   bias-dependent (legs' f3 41.2 and 40.2 kHz at +-0.25 V, 40.7 and 40.5 before): 69 dB against the
   60 dB stretch SFDR.
 
-## vddl-low detector (design review R11)
+## vddl-low detector (design review R11), on branch vddl-det
+The detector and the dropout bench below are on branch vddl-det, not in the tree; the runs named
+are that branch's.
 - **Symptom:** a detector whose 600 um PMOS load drove the sense node x directly showed 45-88 mV
   of hysteresis at 2.6 mV/us but 21-28 mV at a tenth of that rate, and took about 3.7 us to
   raise vlo after a 1 us loss of vddl. **Cause:** the long load sits in triode with about 2.6 V
@@ -541,56 +536,12 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   deck, with or without the kick), as vlo starts to rise with vddl already at 0; the same deck
   with vlo held low (no force, no por) ran through. A hold-down NMOS on each shifter's ind
   (floating with vddl gone, so that a's rise could lift it through XMna's gate-drain
-  capacitance) did not move the stop and was dropped. **Cause, found later:** the
-  13 us deck stopped at 10.463 us, 0.46 us into the loss with vlo still low: the ph and ck
-  shifters were flipping over 10-20 ns at vddl 0.71-0.72 V, their node a 0.17 V below ground, at
-  their own floor (0.74-0.78 V at ff 105 C). The detector's falling threshold lay under the
-  shifters' floor at every corner and vdd (0.62-0.67 V against 0.74-0.78 V at ff 105 C), so as
-  vddl fell the latches stalled before the force took over. **Fix:** the shifters' pull-downs
-  10u to 40u (their vddl inverters 3x) and the latch PMOS L 0.8 to 1 um, Ca 5 to 10 fF for the
-  wider drains; the detector's XM1 L 11 to 13 um (thresholds up 20-30 mV). Every shifter now
-  passes 2 MHz 20 mV under the detector's falling threshold at every corner and vdd (delays
-  10 ns at most, 21 ns at ss 105 C 3.0 V), and the fast_hot dropout runs through. Pull-downs of
-  25u alone left ss 105 C 3.0 V failing; a PMOS L of 1.2-1.6 um took the skew past 2 ns at
-  ss 105 C; XM1 twice as long moved the thresholds 100 mV, so that the detector no longer
-  released at ss -40 C 3.6 V (lvlshift and vddl_det benches with vddl set, design runs of
-  2026-12-22).
+  capacitance) did not move the stop and was dropped. **Open.**
 - **Symptom:** at slow_cold the dropout's vdd current over the last 4 us of the 10 us off was
   3.62 uA, against 1 uA (run of commit a2f4dd8). **Cause:** not the detector (under 0.1 uA
   with vddl off in its block deck) but the channel's own settling into power-down: with pd
   raised while running at full scale and vddl steady, the same chip deck drew 5.91 uA 3-7 us and
   3.36 uA 7-11 us after pd (design run, slow_cold). The AAF's capacitors charge towards the
   PGA's idle outputs through 1.1 MOhm for about 30 us after a power-down, which is why the
-  power_seq deck measures only after that. **Fix:** in power-down, PMOS switches (1u/0.5u) tie
-  the AAF's filter nodes to vdd and NMOS switches (0.5u/1u) its outputs to vss, so that C1's
-  charge comes from vdd in the first 2-3 us instead of over 30 us as the outputs fall down the
-  load; the DC power-down state is as before. 0.095 uA at slow_cold and 0.15 uA at fast_hot over
-  the last 4 us off (21 us decks, design runs of 2026-12-22). The filter nodes alone tied to vdd
-  left 1.97 uA: C1 still followed the outputs down the load.
-- **Symptom:** in the CI run of commit 4721ff1 both dropout transients stopped ('timestep too
-  small', cause unrecorded): at fast_hot 1.09 us after the loss starts, as vlo rises; at
-  slow_cold 1.75 us after vddl is back. The design runs of commit fa03bd4 ran through at both.
-  Between them the sequencer's clock-stop count was mended, which moves its events; nothing in
-  the analog cells changed. **Cause:** not found. The co-simulated sequencer keeps its outputs'
-  1.2 V swing while vddl is off, so the shifters' vddl inverters see gates at 1.08-1.32 V with
-  their supply at 0, a state the real cells cannot make. **Open:** the sequencer's outputs
-  scaled with vddl in the top level's bridge, then the stops again.
-
-## Model
-- **Symptom:** the model's code-4 gain read 0.13 dB under the transistor channel's at typ.
-  **Cause:** the demodulator was
-  modelled as switching where its output crossed zero, the closing of the other switches, 4 ns
-  after the opening; through the break-before-make gap the output holds the value at the
-  opening, while the chopped signal is still turning. **Fix:** the demodulator deck reads both
-  the opening (peak of a ramp through the edge) and the closing, and the model holds the output
-  through each gap: -0.06 dB at typ. **Open:** the model's best lead at typ is 2 ns against
-  the chip's 6 ns (bench fullscale), so its demodulator still acts about 4 ns late, and its
-  code-7 gain at the stated 7 ns is 0.13 dB under its own best.
-- **Symptom:** the preamplifier's fitted response was 0.1 dB high at 2 MHz and 0.4 dB off at
-  100 MHz. **Cause:** two real poles; its in-circuit response also has a doublet near 0.5 MHz
-  and a third pole. **Fix:** a doublet and three poles, 0.02 dB over 0.2-100 MHz.
-- **Symptom:** with the plate's source starved (drawn at L = 3 or 4 um, or with 80 of its 194
-  units, about 0.82 mA), the channel's operating point at slow_hot failed in the model bench's
-  AC deck (gmin and source stepping, then the transient fallback, which the benches refuse).
-  **Cause:** not found; the planted faults meant to lower the SNR figure met it first.
-  **Open:** the channel's operating point with the plate well under its 2 mA.
+  power_seq deck measures only after that. **Open:** a 10 us dropout cannot show the power-down
+  current; the row wants a later window or a faster settling into power-down.
