@@ -82,7 +82,7 @@ named by bench.
 | clock stop (D8): hold, back within 1% | 2 us, 50 us | hold 0.60-1.16 us, back 30.3-40.4 us at fast_cold and slow_hot | the CI run |
 | power sequence (D7): current, vddl absent then pd | 1 uA | 0.265 uA at fast_hot; en under 50 uV, hold and short at least 0.150 V above 90% of vdd at fast_hot, fast_cold and slow_cold | the CI run |
 | the crossings of process against supply, temperature and passives | as the rows | every row met but the PGA's code 7 (41.56 dB) and code 0 (19.41 dB) at ss_bcs_hot: **pending** | the CI run, crossed |
-| vddl lost while running (R11): dropout bench | hold 2 us, 1 uA, rdy after 16 cycles, back in 50 us | not in the tree (branch vddl-det): **pending** | |
+| vddl lost while running (R11): dropout bench | hold 2 us, 1 uA, rdy after 16 cycles, back in 50 us | not in the tree (branch wip-r11-i8, whose CI run failed: signoff/pending): **pending** | |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
 | sign-off run time on 8 cores | 45 minutes | 82.3 minutes, 579 core-minutes (about 290 minutes on 2 cores): **pending** | the CI run |
 

@@ -503,9 +503,9 @@ Each failure met while designing nashrx: what was seen, why, and what changed. N
   bias-dependent (legs' f3 41.2 and 40.2 kHz at +-0.25 V, 40.7 and 40.5 before): 69 dB against the
   60 dB stretch SFDR.
 
-## vddl-low detector (design review R11), on branch vddl-det
-The detector and the dropout bench below are on branch vddl-det, not in the tree; the runs named
-are that branch's.
+## vddl-low detector (design review R11), on branch wip-r11-i8
+The detector and the dropout bench below are on branch wip-r11-i8 (formerly vddl-det), not in the
+tree; the runs named are that branch's, and its later notes are there.
 - **Symptom:** a detector whose 600 um PMOS load drove the sense node x directly showed 45-88 mV
   of hysteresis at 2.6 mV/us but 21-28 mV at a tenth of that rate, and took about 3.7 us to
   raise vlo after a 1 us loss of vddl. **Cause:** the long load sits in triode with about 2.6 V
