@@ -48,9 +48,9 @@ the project's review table (each review finding with its failing case, fix and t
 | vddl | 1.08-1.32 V | the sequencer's logic rail |
 | hp_ip, hp_in | 0.15-1.9 V | plate current terminals, 2 mA out of hp_ip |
 | hp_sp, hp_sn | 1.0 V +-11% CM | plate sense terminals, into the preamplifier |
-| iref | about 0.85 V | 10 uA reference current in |
-| clk | vddl logic | the link's 2 MHz chopping clock; its phase is the demodulation phase |
-| pd | vddl logic | power-down, active high |
+| iref | about 0.85 V | 10 uA reference current in; its diode is not switched, so the reference is drawn in power-down too and is not counted in the power-down current: switch it off with pd wherever its current counts |
+| clk | vddl logic | the link's 2 MHz chopping clock; its phase is the demodulation phase: a field that is positive while clk is low gives a positive outp - outn, and the full-scale figures take the field's edges 7 ns ahead of clk's |
+| pd | vddl logic | power-down, active high, and the sequencer's only reset: hold it high while vddl comes up. Powered up with pd low, the channel fails: the flip-flops wake in any state, from some (the start-up counter at 5, su[3:1] at 000) the PGA's tails stay off and the plate bias's sink preset on, rdy may still rise, and the channel stays dead until pd is pulsed |
 | code[2:0] | vddl logic | PGA code, 0 = 21 dB to 7 = 43.2 dB |
 | rdy | vddl logic | high once the channel is released and the clock runs |
 | outp, outn | CM about 2.0 V | +-1 V differential at full scale, into 10 pF and 100 kOhm a leg |
