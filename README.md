@@ -84,7 +84,7 @@ named by bench.
 | the crossings of process against supply, temperature and passives | as the rows | every row met but the PGA's code 7 (41.56 dB) and code 0 (19.41 dB) at ss_bcs_hot: **pending** | the CI run, crossed |
 | vddl lost while running (R11): dropout bench | hold 2 us, 1 uA, rdy after 16 cycles, back in 50 us | not in the tree (branch wip-r11-i8, whose CI run failed: signoff/pending): **pending** | |
 | SNR and model gain (model) | 30 dB, +-0.3 dB | not built yet: **pending** | |
-| sign-off run time on 8 cores | 45 minutes, about 240 core-minutes | 41.3 minutes, 286 core-minutes (about 143 minutes on 2 cores): **pending** | `bash .ci/run` on a clean clone of commit 0d4f8bb, empty HOME, 2026-12-23 |
+| sign-off run time on 8 cores | 45 minutes, about 240 core-minutes | 41.3 minutes, 286 core-minutes; 46.6 minutes, 323 core-minutes (about 143-162 minutes on 2 cores): **pending** | `bash .ci/run` on clean clones of commits 0d4f8bb and 068c58e, empty HOME, 2026-12-23 |
 
 ## Set up and test
 
